@@ -1,0 +1,39 @@
+* ----------------------------------------------------------------------------
+* vco24_seq.sp   wake-up sequencer behind kit cell buffers
+* ----------------------------------------------------------------------------
+
+.subckt vco24_seq vdd_dig vss clk rst_n en band bias_en core_en buf_en band_q ready
+
+* ---------------------------------------------------------------- inputs
+xin_clk      clk_buf      clk      vdd_dig vss sg13g2_buf_1
+xin_rst_n    rst_n_buf    rst_n    vdd_dig vss sg13g2_buf_1
+xin_en       en_buf       en       vdd_dig vss sg13g2_buf_1
+xin_band     band_buf     band     vdd_dig vss sg13g2_buf_1
+
+* ---------------------------------------------------------------- to logic
+.model seq_adc adc_bridge in_low={vdd_dig/2} in_high={vdd_dig/2}
++ rise_delay=10p fall_delay=10p
+aadc [clk_buf rst_n_buf en_buf band_buf] [clk_d rst_n_d en_d band_d] seq_adc
+
+* ---------------------------------------------------------------- logic
+* The output delay stands for the clock-to-output time of a kit flop
+* (sg13g2_dfrbp_1 is near 0.2 ns at the typical corner with a light load).
+* The vvp path must stay lower case, because ngspice lowers sim_args.
+.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vco24_seq.vvp"] delay=200p
+alogic [clk_d rst_n_d en_d band_d] [bias_en_d core_en_d buf_en_d band_q_d ready_d] seq_logic
+
+* ---------------------------------------------------------------- to analog
+.model seq_dac dac_bridge out_low=0 out_high={vdd_dig} out_undef={vdd_dig/2}
++ t_rise=50p t_fall=50p
+adac [bias_en_d core_en_d buf_en_d band_q_d ready_d]
++ [bias_en_a core_en_a buf_en_a band_q_a ready_a] seq_dac
+
+* ---------------------------------------------------------------- drivers
+* buf_4 on the enables, which see up to 0.3 pF of sg13_hv_nmos gate
+xout_bias_en bias_en      bias_en_a  vdd_dig vss sg13g2_buf_4
+xout_core_en core_en      core_en_a  vdd_dig vss sg13g2_buf_4
+xout_buf_en  buf_en       buf_en_a   vdd_dig vss sg13g2_buf_4
+xout_band_q  band_q       band_q_a   vdd_dig vss sg13g2_buf_2
+xout_ready   ready        ready_a    vdd_dig vss sg13g2_buf_2
+
+.ends vco24_seq

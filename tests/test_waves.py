@@ -1,0 +1,105 @@
+# ----------------------------------------------------------------------------
+# test_waves.py   tests of the wrdata and value readers
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import tempfile
+import unittest
+
+from vco24meas.waves import read_values, read_wrdata
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "meas")
+
+
+class TextFiles(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def write(self, text):
+        path = os.path.join(self.folder.name, "case.txt")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+
+# ---------------------------------------------------------------- wrdata
+
+class ReadWrdata(TextFiles):
+
+    def test_ngspice_sample(self):
+        data = read_wrdata(os.path.join(CASES, "wrdata_sample.txt"))
+        self.assertEqual(list(data), ["time", "v(in)", "v(out)"])
+        self.assertEqual(data["time"].size, 71)
+        self.assertAlmostEqual(data["time"][-1], 1e-9, delta=1e-15)
+
+        # RC of 0.2 ns driven by a 20 ps ramp centred at 0.11 ns
+        end = list(data["time"]).index(5.2e-10)
+        self.assertEqual(data["v(in)"][end], 1.0)
+        expected = 1.0 - math.exp(-(0.52 - 0.11) / 0.2)
+        self.assertAlmostEqual(data["v(out)"][end], expected, delta=0.005)
+
+    def test_small_file(self):
+        data = read_wrdata(self.write(" time a b \n 0 1 -2\n 1e-9 3 4.5e-1\n"))
+        self.assertEqual(list(data["a"]), [1.0, 3.0])
+        self.assertEqual(list(data["b"]), [-2.0, 0.45])
+
+    def test_bad_files_fail(self):
+        cases = {
+            "empty":          "",
+            "no header":      " 0 1\n 1 2\n 2 3\n",
+            "one row":        "time a\n 0 1\n",
+            "short row":      "time a b\n 0 1 2\n 1 2\n",
+            "long row":       "time a\n 0 1\n 1 2 3\n",
+            "text field":     "time a\n 0 1\n 1 x\n",
+            "nan field":      "time a\n 0 1\n 1 nan\n",
+            "repeated scale": "time a\n 0 1\n 0 2\n",
+            "falling scale":  "time a\n 0 1\n 2 2\n 1 3\n",
+            "complex vector": "frequency v(out) v(out)\n 1 0 1\n 2 0 1\n",
+            "truncated":      "time a\n 0 1\n 1 2.5e\n",
+            "underscore":     "time a\n 0 1\n 1 1_0\n",
+            "infinity":       "time a\n 0 1\n 1 -inf\n",
+            "header only":    "time a\n",
+        }
+        for label, text in cases.items():
+            with self.subTest(label):
+                with self.assertRaises(ValueError):
+                    read_wrdata(self.write(text))
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(ValueError):
+            read_wrdata(os.path.join(self.folder.name, "absent.txt"))
+
+
+# ---------------------------------------------------------------- values
+
+class ReadValues(TextFiles):
+
+    def test_printed_values(self):
+        values = read_values(self.write("lo_ghz = 2.4012e+01\n\n  m[0] = -9.5e-01\nidd=3\n"))
+        self.assertEqual(values, {"lo_ghz": 24.012, "m[0]": -0.95, "idd": 3.0})
+
+    def test_bad_files_fail(self):
+        cases = {
+            "empty":     "\n\n",
+            "no number": "a = \n",
+            "unit":      "a = 1.2n\n",
+            "two items": "a = 1, 2\n",
+            "table":     "a = 1\nIndex   time\n",
+            "repeat":    "a = 1\na = 2\n",
+            "overflow":  "a = 1e999\n",
+        }
+        for label, text in cases.items():
+            with self.subTest(label):
+                with self.assertRaises(ValueError):
+                    read_values(self.write(text))
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(ValueError):
+            read_values(os.path.join(self.folder.name, "absent.txt"))
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,82 @@
+# ----------------------------------------------------------------------------
+# waves.py   readers for ngspice wrdata and printed values
+# ----------------------------------------------------------------------------
+
+import io
+import re
+import warnings
+
+import numpy as np
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE_LINE = re.compile(rf"^\s*(\S+)\s*=\s*({NUMBER})\s*$")
+
+
+def _text(path):
+    try:
+        with open(path, encoding="ascii") as handle:
+            return handle.read()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    except UnicodeDecodeError:
+        raise ValueError(f"{path} is not plain text") from None
+
+
+# ---------------------------------------------------------------- wrdata
+
+def read_wrdata(path):
+    """Read a wr_singlescale, wr_vecnames wrdata file into named arrays."""
+    header, _, body = _text(path).partition("\n")
+    names = header.split()
+    if not names:
+        raise ValueError(f"{path} has no header line")
+    if re.fullmatch(NUMBER, names[0]):
+        raise ValueError(f"{path} starts with numbers, not a header (set wr_vecnames)")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        # ngspice repeats a name for the real and imaginary columns of a
+        # complex vector, and repeats the scale without wr_singlescale.
+        raise ValueError(f"{path} repeats column names {repeated}: write real "
+                         "vectors after set wr_singlescale")
+
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            data = np.loadtxt(io.StringIO(body), comments=None, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path} has a garbled data row: {error}") from None
+    if data.shape[0] < 2:
+        raise ValueError(f"{path} has {data.shape[0]} data rows, needs at least 2")
+    if data.shape[1] != len(names):
+        raise ValueError(f"{path} rows have {data.shape[1]} fields, header has {len(names)}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} holds a NaN or infinite value")
+
+    scale = data[:, 0]
+    if np.any(np.diff(scale) <= 0.0):
+        step = int(np.argmax(np.diff(scale) <= 0.0))
+        raise ValueError(f"{path} scale '{names[0]}' does not increase after "
+                         f"{scale[step]:g} (data row {step + 1})")
+    return {name: data[:, column].copy() for column, name in enumerate(names)}
+
+
+# ---------------------------------------------------------------- values
+
+def read_values(path):
+    """Read 'name = number' lines, as print and echo write them."""
+    values = {}
+    for number, line in enumerate(_text(path).splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = VALUE_LINE.match(line)
+        if match is None:
+            raise ValueError(f"{path} line {number} is not 'name = number': {line!r}")
+        name, value = match.group(1), float(match.group(2))
+        if name in values:
+            raise ValueError(f"{path} line {number} repeats '{name}'")
+        if not np.isfinite(value):
+            raise ValueError(f"{path} line {number} gives '{name}' out of range")
+        values[name] = value
+    if not values:
+        raise ValueError(f"{path} holds no values")
+    return values
