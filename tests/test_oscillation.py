@@ -7,7 +7,7 @@ import unittest
 
 import numpy as np
 
-from vco24meas.oscillation import (amplitude_windows, crossings, final_value,
+from vco24meas.oscillation import (amplitude_windows, crossings, final_value, phase_difference_deg,
                                    frequency_windows, settle_time)
 
 F0 = 24.0e9
@@ -253,6 +253,32 @@ class SettleTime(TimeCase):
                     settle_time(*args)
         with self.assertRaises(ValueError):
             settle_time(self.centres, values, -1.0, 1.0, 0.0, relative_db=True)
+
+
+class PhaseDifferenceTest(unittest.TestCase):
+    def setUp(self):
+        rng = np.random.default_rng(7)
+        self.t = np.cumsum(rng.uniform(0.2e-12, 0.4e-12, 12000))
+        self.f = 24e9
+
+    def wave(self, degrees, amplitude=1.0):
+        return amplitude * np.sin(2 * np.pi * self.f * self.t + np.radians(degrees)) + 0.3
+
+    def test_known_phases_both_signs(self):
+        for lead, lag, expected in [(30.0, -60.0, 90.0), (-60.0, 30.0, -90.0), (0.0, 180.0, 180.0)]:
+            with self.subTest(lead=lead, lag=lag):
+                got = phase_difference_deg(self.t, self.wave(lead), self.wave(lag, 0.4),
+                                           self.f, 0.5e-9, 3.0e-9)
+                distance = (got - expected + 180.0) % 360.0 - 180.0
+                self.assertLess(abs(distance), 0.2)
+                self.assertGreater(got, -180.0)
+                self.assertLessEqual(got, 180.0)
+
+    def test_silent_or_short_input_fails(self):
+        with self.assertRaises(ValueError):
+            phase_difference_deg(self.t, self.wave(0.0), np.zeros_like(self.t), self.f, 0.5e-9, 3e-9)
+        with self.assertRaises(ValueError):
+            phase_difference_deg(self.t[:5], self.wave(0.0)[:5], self.wave(0.0)[:5], self.f, 0.0, 1e-12)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import os
 import tempfile
 import unittest
 
-from vco24meas.waves import read_values, read_wrdata
+from vco24meas.waves import measure_names, read_measures, read_values, read_wrdata
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "meas")
 
@@ -99,6 +99,42 @@ class ReadValues(TextFiles):
     def test_missing_file_fails(self):
         with self.assertRaises(ValueError):
             read_values(os.path.join(self.folder.name, "absent.txt"))
+
+
+class MeasuresTest(unittest.TestCase):
+    LOG = (
+        "Doing analysis at TEMP = 27.000000\n"
+        "vce_xcore_q1     =  1.460000e+00 at=  6.212500e-08\n"
+        "vce_xbias_qh     =  9.100000e-01 at=  1.000000e-09\n"
+        "power_w = 3.0e-02\n"
+    )
+
+    def write(self, text):
+        folder = tempfile.mkdtemp()
+        path = os.path.join(folder, "run.log")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def test_reads_prefixed_values(self):
+        found = read_measures(self.write(self.LOG), "vce_", ["vce_xcore_q1", "VCE_XBIAS_QH"])
+        self.assertEqual(found, {"vce_xcore_q1": 1.46, "vce_xbias_qh": 0.91})
+
+    def test_missing_or_failed_measure_fails(self):
+        with self.assertRaises(ValueError):
+            read_measures(self.write(self.LOG), "vce_", ["vce_xcore_q2"])
+        with self.assertRaises(ValueError):
+            read_measures(self.write(self.LOG + "vce_xbuf_q1 = failed\n"), "vce_")
+        with self.assertRaises(ValueError):
+            read_measures(self.write("nothing here\n"), "vce_")
+        with self.assertRaises(ValueError):
+            read_measures("/nonexistent/run.log", "vce_")
+
+    def test_measure_names(self):
+        path = self.write(".meas tran vce_a max v(c,e)\n.save v(c)\n.MEAS TRAN vce_b max v(d,f)\n")
+        self.assertEqual(measure_names(path), ["vce_a", "vce_b"])
+        with self.assertRaises(ValueError):
+            measure_names(self.write(".save v(c)\n"))
 
 
 if __name__ == "__main__":

@@ -123,3 +123,17 @@ def settle_time(centres, values, final, tolerance, start, window=1e-9,
     if out.size == 0:
         return 0.0
     return float(centres[out[-1]] + 0.5 * window - start)
+
+
+# ---------------------------------------------------------------- phase
+
+def phase_difference_deg(t, first, second, frequency, start, stop):
+    """Phase of first less phase of second at frequency, in (-180, 180] degrees."""
+    from vco24meas.power import phasor
+
+    lead = phasor(t, first, frequency, start, stop)
+    lag = phasor(t, second, frequency, start, stop)
+    if lead == 0 or lag == 0:
+        raise ValueError(f"no tone at {frequency:g} Hz to take a phase from")
+    angle = float(np.degrees(np.angle(lead / lag)))
+    return 180.0 if angle <= -180.0 else angle

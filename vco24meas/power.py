@@ -10,8 +10,8 @@ POINTS_PER_PERIOD = 64
 MINIMUM_SAMPLES_PER_PERIOD = 8
 
 
-def _fundamental(t, v, frequency, start, stop):
-    """Amplitude of v at frequency over whole periods from start."""
+def phasor(t, v, frequency, start, stop):
+    """Complex amplitude of v at frequency over whole periods from start."""
     t, v = record(t, v)
     frequency = positive(frequency, "frequency")
     start = finite(start, "start")
@@ -34,8 +34,11 @@ def _fundamental(t, v, frequency, start, stop):
     count = POINTS_PER_PERIOD * periods
     grid = start + (end - start) * np.arange(count) / count
     uniform = np.interp(grid, t, v)
-    phasor = 2.0 / count * np.sum(uniform * np.exp(-2j * np.pi * frequency * grid))
-    return float(np.abs(phasor))
+    return complex(2.0 / count * np.sum(uniform * np.exp(-2j * np.pi * frequency * grid)))
+
+
+def _fundamental(t, v, frequency, start, stop):
+    return abs(phasor(t, v, frequency, start, stop))
 
 
 def tone_dbm(t, v, frequency, start, stop, load=100.0):

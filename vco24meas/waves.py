@@ -80,3 +80,36 @@ def read_values(path):
     if not values:
         raise ValueError(f"{path} holds no values")
     return values
+
+
+# ---------------------------------------------------------------- measures
+
+MEASURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)(?:\s+(?:at|from|with)\s*=.*)?\s*$")
+
+
+def read_measures(path, prefix, expected=()):
+    """Results of the .meas lines whose names start with prefix, from an ngspice log."""
+    found = {}
+    for number, line in enumerate(_text(path).splitlines(), start=1):
+        match = MEASURE_LINE.match(line)
+        if match is None or not match.group(1).lower().startswith(prefix.lower()):
+            continue
+        name, text = match.group(1).lower(), match.group(2)
+        if not re.fullmatch(NUMBER, text):
+            raise ValueError(f"{path} line {number}: measure '{name}' gave {text!r}")
+        found[name] = float(text)
+    missing = sorted({name.lower() for name in expected} - set(found))
+    if missing:
+        raise ValueError(f"{path} lacks the measures {', '.join(missing[:5])}"
+                         + (f" and {len(missing) - 5} more" if len(missing) > 5 else ""))
+    if not found:
+        raise ValueError(f"{path} holds no measure named {prefix}*")
+    return found
+
+
+def measure_names(path):
+    """Names of the .meas lines of a SPICE include file."""
+    names = re.findall(r"(?im)^\.meas\w*\s+\w+\s+(\w+)", _text(path))
+    if not names:
+        raise ValueError(f"{path} holds no .meas line")
+    return names

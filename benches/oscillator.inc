@@ -1,0 +1,31 @@
+* ----------------------------------------------------------------------------
+* oscillator.inc   bias, core, tuning and buffer around the tank
+* ----------------------------------------------------------------------------
+* Every block on from the operating point. The parameters band, vtune and
+* iref_set are the deck's.
+
+* ---------------------------------------------------------------- supplies and controls
+vdd    vdd_s   0 {vdd}
+rdd    vdd_s   vdd 0.5
+vdig   vdig_s  0 {vdd_dig}
+rdig   vdig_s  vdd_dig 0.5
+vtn    vtune_s 0 {vtune}
+rtn    vtune_s vtune 100
+vband  band_s  0 {band*vdd_dig}
+rband  band_s  band_q 50
+ven    en_s    0 {vdd_dig}
+ren    en_s    enable 50
+
+* ---------------------------------------------------------------- reference current
+* pmos mirror at vdd, as the chip's reference block would source it
+iref_ref 0 ref_d {iref_set}
+xmref  ref_d ref_d vdd vdd sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmout  iref  ref_d vdd vdd sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+
+* ---------------------------------------------------------------- blocks and LO load
+xbias  vdd vdd_dig 0 iref enable enable vb1 vb2 vbp casc_p casc_n vco24_bias
+xcore  vdd 0 tank_p tank_n emit_p emit_n tail_p tail_n vb2 casc_p casc_n out_p out_n vco24_core
+xind   tank_p tank_n vb1 emit_p emit_n tail_p tail_n vco24_ind
+xtune  tank_p tank_n vtune vb1 band_q vdd_dig 0 vco24_tune
+xbuf   vdd 0 out_p out_n vbp enable lo_p lo_n vco24_buffer
+rload  lo_p lo_n 100

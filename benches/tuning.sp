@@ -1,0 +1,43 @@
+vco24 tuning range at both bands and both tuning ends
+* ----------------------------------------------------------------------------
+* tuning.sp   band edges, overlap and tank phase
+* ----------------------------------------------------------------------------
+* Bias, core, tuning, inductors and the buffer into its 100 ohm load, every
+* block on from the operating point. Each of the four runs starts from
+* seeded noise across the tank and lasts 20 ns. The final frequency is taken
+* over the last 5 ns, after the self-heating transient (near 5 ns).
+
+.include ../spice/vco24_core.sp
+.include ../spice/vco24_tune.sp
+.include ../spice/vco24_ind.sp
+.include ../spice/vco24_bias.sp
+.include ../spice/vco24_buffer.sp
+
+.param vdd=2.5 vdd_dig=1.2
+.param band=0 vtune=0 iref_set=200u
+
+.include oscillator.inc
+
+* ---------------------------------------------------------------- start-up noise
+* Gaussian current across the tank, 1 ps samples, 40 uA rms: about
+* 2e-21 A^2/Hz one-sided, the tank's own white noise from .noise at tt.
+inoise tank_p tank_n dc 0 trrandom(2 1p 0 40u 0)
+
+.option klu
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save v(tank_p) v(tank_n)
+foreach b 0 1
+  foreach v 0 1.2
+    alterparam band = $b
+    alterparam vtune = $v
+    reset
+    tran 0.25p 20n 0 0.25p
+    wrdata tuning_b{$b}_v{$v} v(tank_p) v(tank_n)
+    destroy all
+  end
+end
+.endc
+.end
