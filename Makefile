@@ -23,9 +23,9 @@ build/rtl/vco24_seq.vvp: rtl/vco24_seq.sv
 
 venv: $(PYTHON)
 
-$(PYTHON):
+$(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet numpy scipy
+	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # The probe includes are committed, so a stale one fails here rather than
 # leaving a device unmeasured.

@@ -23,11 +23,12 @@ xmv_n  vtune gate_n vtune vss sg13_lv_nmos w=124u l=0.25u ng=62 as=24.16p ad=23.
 
 * ---------------------------------------------------------------- band capacitors
 * One differential switch between the two band capacitors, so its Ron is
-* split across the virtual ground. 260 um gives 1.9 ohm differential, a
-* Q of 30 for 170 fF at 24 GHz, and 140 fF of off capacitance per side.
+* split across the virtual ground. 380 um gives 1.3 ohm differential, a
+* Q above 30 for 170 fF at 24 GHz even at ss_cold, and about 200 fF of off
+* capacitance per side.
 xcb_p  tank_p sw_p cap_cmim w=10.6u l=10.6u
 xcb_n  tank_n sw_n cap_cmim w=10.6u l=10.6u
-xmsw   sw_p band_n sw_n vss sg13_lv_nmos w=260u l=0.13u ng=130 as=50.0p ad=49.4p ps=314u pd=309.4u
+xmsw   sw_p band_n sw_n vss sg13_lv_nmos w=380u l=0.13u ng=190 as=72.8p ad=72.2p ps=456.8u pd=452.2u
 xrs_p  sw_p dsb vss rppd w=1u l=7.4u
 xrs_n  sw_n dsb vss rppd w=1u l=7.4u
 

@@ -1,0 +1,67 @@
+vco24 power-down current with the clock running
+* ----------------------------------------------------------------------------
+* powerdown.sp   supply and reference-pin current with en low
+* ----------------------------------------------------------------------------
+* en stays low while the 40 MHz clock runs. The current is the mean of the
+* vdd, vdd_dig and iref pin currents over the last 100 ns of a 200 ns run
+* that starts from the operating point.
+
+.include ../spice/vco24.sp
+.include ../spice/vco24_seq.sp
+.include ../spice/vco24_bias.sp
+.include ../spice/vco24_core.sp
+.include ../spice/vco24_ind.sp
+.include ../spice/vco24_tune.sp
+.include ../spice/vco24_buffer.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param vdd=2.5 vdd_dig=1.2
+.param band=0 vtune=0
+
+* ---------------------------------------------------------------- supplies, pins sensed
+vdd    vdd_s  0 {vdd}
+rdd    vdd_s  vdd 0.5
+vsdd   vdd    vdd_pin 0
+vdig   vdig_s 0 {vdd_dig}
+rdig   vdig_s vdd_dig 0.5
+vsdig  vdd_dig vdig_pin 0
+
+* ---------------------------------------------------------------- reference current
+iref_ref 0 ref_d 200u
+xmref  ref_d ref_d vdd vdd sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmout  iref_m ref_d vdd vdd sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+vsref  iref_m iref 0
+
+* ---------------------------------------------------------------- clock and controls
+vclk   clk_s  0 pulse({vdd_dig} 0 2.5n 50p 50p 12.45n 25n)
+rclk   clk_s  clk 50
+vrst   rst_s  0 pwl(0 0 1n 0 1.05n {vdd_dig})
+rrst   rst_s  rst_n 50
+ven    en_s   0 0
+ren    en_s   en 50
+vband  band_s 0 {band*vdd_dig}
+rband  band_s band 50
+vtn    vtune_s 0 {vtune}
+rtn    vtune_s vtune 100
+
+* ---------------------------------------------------------------- macro and LO load
+xdut   vdd_pin vdig_pin 0 iref clk rst_n en band vtune lo_p lo_n ready vco24
+rload  lo_p lo_n 100
+cready ready 0 50f
+
+* ---------------------------------------------------------------- device voltages
+.include probes_hbt.inc
+.include probes_mos.inc
+
+.meas tran idd_vdd_ua  avg par('-i(vsdd)*1e6')  from=100n to=200n
+.meas tran idd_dig_ua  avg par('-i(vsdig)*1e6') from=100n to=200n
+.meas tran iref_pin_ua avg par('-i(vsref)*1e6') from=100n to=200n
+.meas tran iref_pin_v  avg v(iref)              from=100n to=200n
+.meas tran idd_ua      param='idd_vdd_ua + idd_dig_ua + iref_pin_ua'
+
+.option klu
+.control
+save i(vsdd) i(vsdig) i(vsref) v(iref)
+tran 10p 200n 0 20p
+.endc
+.end
