@@ -26,7 +26,7 @@ vdig   vdig_s 0 {vdd_dig}
 rdig   vdig_s vdd_dig 0.5
 
 * ---------------------------------------------------------------- reference current
-iref_ref 0 ref_d 200u
+iref_ref ref_d 0 200u
 xmref  ref_d ref_d vdd vdd sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmout  iref  ref_d vdd vdd sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
@@ -48,7 +48,7 @@ rload  lo_p lo_n 100
 cready ready 0 50f
 
 * ---------------------------------------------------------------- start-up noise
-inoise xdut.tank_p xdut.tank_n dc 0 trrandom(2 1p 0 40u 0)
+inoise xdut.tank_p xdut.tank_n dc 0 trrandom(2 5p 0 17.9u 0)
 
 * ---------------------------------------------------------------- device voltages
 .include probes_hbt.inc

@@ -18,7 +18,7 @@ ren    en_s    enable 50
 
 * ---------------------------------------------------------------- reference current
 * pmos mirror at vdd, as the chip's reference block would source it
-iref_ref 0 ref_d {iref_set}
+iref_ref ref_d 0 {iref_set}
 xmref  ref_d ref_d vdd vdd sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmout  iref  ref_d vdd vdd sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 

@@ -24,6 +24,8 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
 from vco24meas import oscillation, phase_noise, waves
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -78,7 +80,7 @@ def deck(title, circuit, body, klu=False):
 def transient(folder, circuit, tag):
     """f0, V01 and the averaged core current of one side, from a transient."""
     body = [
-        "inoise tank_p tank_n dc 0 trrandom(2 1p 0 40u 0)",
+        "inoise tank_p tank_n dc 0 trrandom(2 5p 0 17.9u 0)",
         ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         "save v(tank_p) v(tank_n) v(emit_p) v(emit_n) l.xind.le_p#branch l.xind.le_n#branch",
         f"tran 0.5p {TRAN_STOP:g} 0 0.5p",

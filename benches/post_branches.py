@@ -5,6 +5,8 @@ import os
 import pathlib
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
 from vco24meas import waves
 
 STATES = ["b0_v0", "b0_v12", "b1_v0", "b1_v12"]

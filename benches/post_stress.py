@@ -5,6 +5,8 @@ import os
 import pathlib
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
 from vco24meas import stress, waves
 
 HERE = pathlib.Path(__file__).resolve().parent

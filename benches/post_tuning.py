@@ -7,6 +7,8 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
 from vco24meas import oscillation, tuning, waves
 
 FINAL_SPAN = 5e-9

@@ -27,7 +27,7 @@ rdig   vdig_s vdd_dig 0.5
 vsdig  vdd_dig vdig_pin 0
 
 * ---------------------------------------------------------------- reference current
-iref_ref 0 ref_d 200u
+iref_ref ref_d 0 200u
 xmref  ref_d ref_d vdd vdd sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmout  iref_m ref_d vdd vdd sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 vsref  iref_m iref 0

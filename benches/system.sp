@@ -26,7 +26,7 @@ rdig   vdig_s vdd_dig 0.5
 
 * ---------------------------------------------------------------- reference current
 * pmos mirror at vdd, as the chip's reference block would source it
-iref_ref 0 ref_d 200u
+iref_ref ref_d 0 200u
 xmref  ref_d ref_d vdd vdd sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmout  iref  ref_d vdd vdd sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
@@ -49,9 +49,10 @@ rload  lo_p lo_n 100
 cready ready 0 50f
 
 * ---------------------------------------------------------------- start-up noise
-* Gaussian current across the tank, 1 ps samples, 40 uA rms: about
-* 2e-21 A^2/Hz one-sided, the tank's own white noise from .noise at tt.
-inoise xdut.tank_p xdut.tank_n dc 0 trrandom(2 1p 0 40u 0)
+* Gaussian current across the tank, 5 ps samples, 17.9 uA rms: about
+* 2 sigma^2 dt = 3.2e-21 A^2/Hz one-sided, near the tank's own white noise
+* from .noise at tt.
+inoise xdut.tank_p xdut.tank_n dc 0 trrandom(2 5p 0 17.9u 0)
 
 * ---------------------------------------------------------------- device voltages
 .include probes_hbt.inc

@@ -1,0 +1,84 @@
+.. ----------------------------------------------------------------------------
+.. design_notes.rst   design failures met, their causes and fixes
+.. ----------------------------------------------------------------------------
+
+===================
+vco24 design notes
+===================
+
+Each note gives a failure seen in simulation, its cause and the fix. Figures
+name the deck or bench that made them.
+
+1 Core
+======
+
+1.1 First sizing oscillated at 28.5 GHz with 1.61 V on Q1
+----------------------------------------------------------
+
+The first core (C1 1.18 pF, C2 0.55 pF a side, RE 54 ohm, vb2 = vb1 + 1.08 V)
+ran at 28.5 GHz in the high band at vtune 1.2 V, with 0.65 V of swing a side
+and a Q1 peak Vce of 1.61 V (core test deck with ideal bias, tt). The band
+branch with the switch off is 77 fF a side, not the 165 fF of the frequency
+plan, because the sg13_lv_nmos off capacitance is about 0.5 fF per um of
+width a side, so a Q of 30 gives a Coff/Cb near 0.8 rather than 1.8. The
+HBT and wire load is also under the plan's 90 fF. C1 was raised to 1.73 pF,
+C2 to 0.72 pF a side, which lowers the phase-noise estimate as well, and RE
+to 64 ohm. The tt band edges became 22.70 and 25.66 GHz with 350 MHz of
+overlap.
+
+1.2 Second-harmonic common mode limits the swing to 0.38 V a side
+------------------------------------------------------------------
+
+With C2 only between the emitters, the common mode has no capacitance to
+ground at the emitters, so the class-C emitter current at 2 f0 meets LE and
+RE. The emitters and bases carry 0.39 V of 2 f0 common mode, which adds to
+Q1's Vce at the emitter trough: Q1 reaches 1.44 to 1.47 V with only 0.38 V
+of differential swing a side (core test deck, tt, high band). The swing is
+therefore held near 0.38 V a side by the current rather than the plan's
+0.5 V. A capacitor from the emitters to ground would give the common mode
+Colpitts feedback near f0 again (review finding R10), so none was added.
+
+1.3 Varactor Q with the kit's RF model
+--------------------------------------
+
+With rfmode = 1 the sg13_lv_nmos model adds a fixed 40 ohm gate resistance
+per device, which gives the varactor a Q of 4 to 6 at 24 GHz whatever its
+finger count (char deck, tt). The varactors use the kit's default rfmode = 0,
+whose Q is 28 to 40 for the chosen 2 um fingers. A hand estimate of the
+silicided gate resistance of 62 fingers of 2 um (under 4 ohm) gives a Q near
+50, so the default model is the closer of the two; drawn and extracted, the
+gate resistance will come from the layout.
+
+2 Tuning
+========
+
+2.1 Band switch Q under 30 at ss_cold
+-------------------------------------
+
+A 260 um switch gave an on-state band-branch Q of 29.4 at tt, and 320 um
+gave 27.8 at ss_cold with vdd_dig at 1.08 V (branches bench). The switch is
+now 380 um, Q 32.7 at ss_cold, and its larger off capacitance lowers the
+band step, which the frequency plan absorbs.
+
+3 Bias and power-down
+=====================
+
+3.1 The reference pin cannot be blocked by an sg13_hv_nmos
+-----------------------------------------------------------
+
+Behind the beta-helper the reference node sits near 1.9 V, so an nMOS switch
+at the pin needs a gate above 3 V to conduct at ss_cold. The pin is blocked
+by an sg13_hv_pmos instead, whose gate is at vdd in power-down.
+
+4 LO buffer
+===========
+
+4.1 Pair above 1.5 V while its tail ramps
+-----------------------------------------
+
+With the pair emitter near vdd - 1.8 V, the pair passes through a
+low-current state while its tail turns on and its Vce reaches about 1.7 V
+(buffer turn-on deck). The pair bases are biased at vdd - 0.6 V (pair emitter
+near vdd - 1.5 V), the followers turn on first, the bases are restored to
+vbp by pMOS switches, and the tail is released about 5 ns later by an RC
+delay. The pair then peaks at 1.37 to 1.41 V through turn-on at every corner.

@@ -1,0 +1,73 @@
+# vco24
+
+vco24 is a 24 GHz local-oscillator hard macro for a duty-cycled radar on IHP
+SG13G2. A cascode differential Colpitts core on npn13G2 resonates with a
+lumped 50 pH-a-side tank inductor. Two bands, selected by switched MIM
+capacitors, and MOS varactors cover 23.8 to 24.5 GHz. A bias cell with
+power-down and fast charge, an LO buffer into a 100 ohm differential load, and
+a wake-up sequencer on the 40 MHz clock complete the macro. The sequencer
+brings the blocks up in order after `en` and asserts `ready` once the LO has
+settled.
+
+```
+ iref ──► vco24_bias ──vb1, vb2, vbp, keepers──┐
+             ▲ bias_en, core_en                │
+ clk, en ─► vco24_seq ── buf_en ───────────────┼───────────────────┐
+ band  ──►   │ band_q                          ▼                   ▼
+             └──────────► vco24_tune ◄──► vco24_core ──► vco24_buffer ──► lo_p, lo_n (100 ohm)
+ vtune ─────────────────► (varactors,    (Q1 Colpitts,    (followers, AC coupling,
+                           band caps)     Q2 cascode)      pair, loads)
+            tank_p, tank_n ◄── vco24_ind (tank L and emitter LE, lumped, Q = 15)
+ ready ◄── vco24_seq
+```
+
+RESULTS_TABLE
+
+## 1 Pins
+
+The macro has the pins below. Logic pins are in the vdd_dig domain.
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vdd | supply | 2.375 to 2.625 V | core, bias and buffer |
+| vdd_dig | supply | 1.08 to 1.32 V | sequencer, band switch drive |
+| vss | ground | 0 V | common ground and substrate |
+| iref | input | near 2 V when on | 200 uA from a source at vdd with compliance to vdd; blocked while the macro is off |
+| clk | input | CMOS | 40 MHz clock |
+| rst_n | input | CMOS | asynchronous reset, active low |
+| en | input | CMOS | enable, synchronous to clk and changed on its falling edge |
+| band | input | CMOS | 0 selects the low band, 1 the high band |
+| vtune | input | 0 to 1.2 V | frequency rises with vtune in both bands |
+| lo_p, lo_n | output | differential | LO into 100 ohm differential |
+| ready | output | CMOS | LO has settled |
+
+`en` must change on the falling clock edge. `ready` assumes that `iref` is
+present; a bias-good condition on `ready` is not built yet.
+
+## 2 Files
+
+| folder | contents |
+|---|---|
+| spice/ | one hand-written subcircuit per block, and the top level vco24.sp |
+| rtl/ | the sequencer in SystemVerilog |
+| benches/ | ngspice benches, their measurement scripts and the generated device probes |
+| vco24meas/ | measurement package (numpy, scipy) used by the benches |
+| char/ | npn13G2 noise characterisation that set Q1's current density |
+| tests/ | unit tests of the measurements; tests/cases holds the project's own test inputs |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review table and design notes |
+
+## 3 Use
+
+`make` builds the sequencer for Icarus and runs the system bench at tt,
+printing its figures. `make test` runs the measurement tests and the whole
+sign-off, then prints signoff/pending. `.ci/run` installs what the checks use
+and calls `make test`.
+
+The sign-off tool `signoff` is needed and is not part of this project. Its
+last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means every failing item is listed in signoff/pending with its reason.
+
+Tools used: ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (through
+ngspice's d_cosim), Python 3 with numpy and scipy, the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`.
