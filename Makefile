@@ -10,7 +10,7 @@ SIGNOFF ?= signoff
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all rtl probes venv system test unit signoff pending halfstep sweep clean
+.PHONY: all rtl probes venv system test unit signoff pending halfstep sweep cmstart clean
 
 # ---------------------------------------------------------------- build
 all: rtl probes system
@@ -31,6 +31,7 @@ $(PYTHON): requirements.txt
 # leaving a device unmeasured.
 probes: $(PYTHON)
 	$(PYTHON) benches/probes.py --check
+	$(PYTHON) benches/startup_noise.py --check
 
 # ---------------------------------------------------------------- benches
 system: rtl probes
@@ -49,5 +50,30 @@ pending:
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 
+# ---------------------------------------------------------------- design runs, not in CI
+# Review finding R6: the tuning bench and one tt system run at half the
+# pinned step, next to the same runs at the pinned step.
+EXTRA := benches/extra.toml
+
+build/halfstep/%.sp: benches/%.sp
+	mkdir -p build/halfstep
+	sed -e 's|\.\./spice/|../../spice/|' -e 's/0\.25p/0.125p/g' $< > $@
+
+halfstep: rtl probes build/halfstep/system.sp build/halfstep/tuning.sp
+	cp benches/startup_noise.inc benches/probes_hbt.inc benches/oscillator.inc build/halfstep/
+	$(SIGNOFF) sim $(EXTRA) system --corner tt
+	$(SIGNOFF) sim $(EXTRA) system_half --corner tt
+	$(SIGNOFF) sim $(EXTRA) tuning --corner tt
+	$(SIGNOFF) sim $(EXTRA) tuning_half --corner tt
+
+# Review finding R1: seven points of each band, three corners, both
+# temperature ends.
+sweep: probes
+	$(SIGNOFF) sim $(EXTRA) sweep
+
+# Review finding R10: start-up from common-mode noise only.
+cmstart: probes
+	$(SIGNOFF) sim $(EXTRA) cmstart --corner tt
+
 clean:
-	rm -rf build/rtl build/signoff
+	rm -rf build/rtl build/signoff build/halfstep

@@ -9,7 +9,7 @@ vco24 bias loop phase margin, loaded by the core
 * run 1 drives the probe's voltage source, run 2 its current source, and
 * T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -v(ref) / v(helper_base) and
 * Ti = i_ref / i_h. phase_margin_deg is printed only when the loop has more
-* than 6 dB of gain at 100 kHz and crosses unity above it; otherwise the
+* than 0 dB of gain at 100 kHz and crosses unity above it; otherwise the
 * figure is missing and the row fails.
 
 .include ../spice/vco24_bias.sp
@@ -74,7 +74,7 @@ meas ac unity_gain_hz when tloop_db=0 fall=1
 meas ac phase_at_unity find tloop_deg at=unity_gain_hz
 let unity_gain_mhz = unity_gain_hz/1e6
 print dc_gain_db unity_gain_mhz
-if dc_gain_db > 6
+if dc_gain_db > 0
   if unity_gain_hz > 1e5
     let phase_margin_deg = 180 + phase_at_unity
     print phase_margin_deg

@@ -48,7 +48,9 @@ rload  lo_p lo_n 100
 cready ready 0 50f
 
 * ---------------------------------------------------------------- start-up noise
-inoise xdut.tank_p xdut.tank_n dc 0 trrandom(2 5p 0 17.9u 0)
+.include startup_noise.inc
+xnoise1 xdut.tank_p xdut.tank_n startup_noise_14n
+xnoise2 xdut.tank_p xdut.tank_n startup_noise_364n
 
 * ---------------------------------------------------------------- device voltages
 .include probes_hbt.inc

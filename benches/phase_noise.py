@@ -80,7 +80,8 @@ def deck(title, circuit, body, klu=False):
 def transient(folder, circuit, tag):
     """f0, V01 and the averaged core current of one side, from a transient."""
     body = [
-        "inoise tank_p tank_n dc 0 trrandom(2 5p 0 17.9u 0)",
+        f".include {HERE / 'startup_noise.inc'}",
+        "xnoise tank_p tank_n startup_noise_0n",
         ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         "save v(tank_p) v(tank_n) v(emit_p) v(emit_n) l.xind.le_p#branch l.xind.le_n#branch",
         f"tran 0.5p {TRAN_STOP:g} 0 0.5p",

@@ -49,10 +49,11 @@ rload  lo_p lo_n 100
 cready ready 0 50f
 
 * ---------------------------------------------------------------- start-up noise
-* Gaussian current across the tank, 5 ps samples, 17.9 uA rms: about
-* 2 sigma^2 dt = 3.2e-21 A^2/Hz one-sided, near the tank's own white noise
-* from .noise at tt.
-inoise xdut.tank_p xdut.tank_n dc 0 trrandom(2 5p 0 17.9u 0)
+* Seeded Gaussian current across the tank from 14 to 22 ns, around core
+* enable at 15 ns, sized near the tank's own white noise from .noise at tt
+* (see startup_noise.py).
+.include startup_noise.inc
+xnoise xdut.tank_p xdut.tank_n startup_noise_14n
 
 * ---------------------------------------------------------------- device voltages
 .include probes_hbt.inc

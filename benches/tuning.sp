@@ -19,10 +19,10 @@ vco24 tuning range at both bands and both tuning ends
 .include oscillator.inc
 
 * ---------------------------------------------------------------- start-up noise
-* Gaussian current across the tank, 5 ps samples, 17.9 uA rms: about
-* 2 sigma^2 dt = 3.2e-21 A^2/Hz one-sided, near the tank's own white noise
-* from .noise at tt.
-inoise tank_p tank_n dc 0 trrandom(2 5p 0 17.9u 0)
+* Seeded Gaussian current across the tank for the first 8 ns, sized near
+* the tank's own white noise from .noise at tt (see startup_noise.py).
+.include startup_noise.inc
+xnoise tank_p tank_n startup_noise_0n
 
 .option klu
 .control

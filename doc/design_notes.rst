@@ -82,3 +82,31 @@ low-current state while its tail turns on and its Vce reaches about 1.7 V
 near vdd - 1.5 V), the followers turn on first, the bases are restored to
 vbp by pMOS switches, and the tail is released about 5 ns later by an RC
 delay. The pair then peaks at 1.37 to 1.41 V through turn-on at every corner.
+
+5 Benches
+=========
+
+5.1 No operating point with the bias on: the bench reference ran backwards
+---------------------------------------------------------------------------
+
+Every deck that started with the bias cell enabled stopped with "Transient
+op failed" and the beta-helper or the replica named as the trouble, at all
+three temperatures. The bench's reference source was written
+``iref_ref 0 ref_d 200u``, which pushes 200 uA into the diode of the pMOS
+mirror, so the mirror was off, ref_d sat at 3.4 V and the bias cell got no
+reference current at all (settling transient read at 27 C: iref pin 1.18 V,
+loop-probe current 1 uA, vb1 0.40 V after 30 ns). Written
+``iref_ref ref_d 0 200u`` in every bench, the operating point converges at
+-40, 27 and 85 C with vb1 at 1.167, 1.117 and 1.069 V and vbp one Vbe under
+vdd (1.91, 1.88, 1.85 V).
+
+5.2 Start-up noise cut the pinned step every 5 ps
+--------------------------------------------------
+
+trrandom sets a breakpoint at every sample, and ngspice restarts at a tenth
+of the step after each one. With 1 ps samples a 3 ns run of the oscillator
+took 21005 points and 45 s; with no noise source it took 12008 points and
+26 s (same deck, tt, 0.25 ps pinned step). The start-up noise is now a
+seeded piecewise-linear source over an 8 ns window around core enable,
+written by benches/startup_noise.py with the same density, so the rest of
+the run keeps the pinned step without breakpoints.

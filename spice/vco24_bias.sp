@@ -68,7 +68,8 @@ xr_replica       replica_e   vss         vss                     rppd w=1u l=6.1
 * 2f0 ripple of the centre tap, and still passes about 4 mA at start-up.
 * The collector is shorted to the emitter from the first gate of turn-off
 * until late_b has closed the supply again.
-xq_helper        helper_c    helper_base vb1         vss         npn13G2 Nx=4                                                     ; slews the centre tap at start-up
+xq_helper        helper_c    helper_bi   vb1         vss         npn13G2 Nx=4                                                     ; slews the centre tap at start-up
+xr_helper_base   helper_base helper_bi   vss                     rppd w=1u l=7.5u                                                 ; 2 kohm, holds the kicked helper out of deep saturation
 xr_helper        helper_c    helper_feed vss                     rppd w=4u l=7.4u                                                 ; 500 ohm
 xm_helper_switch helper_feed late_b      vdd         vdd         sg13_hv_pmos w=40u  l=0.45u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 xm_helper_short  helper_c    en_fast_b   vb1         vss         sg13_hv_nmos w=4u   l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
