@@ -57,7 +57,7 @@ EXTRA := benches/extra.toml
 
 build/halfstep/%.sp: benches/%.sp
 	mkdir -p build/halfstep
-	sed -e 's|\.\./spice/|../../spice/|' -e 's/0\.25p/0.125p/g' $< > $@
+	sed -e 's|\.\./spice/|../../spice/|' -e 's/0\.24p/0.12p/g' $< > $@
 
 halfstep: rtl probes build/halfstep/system.sp build/halfstep/tuning.sp
 	cp benches/startup_noise.inc benches/probes_hbt.inc benches/oscillator.inc build/halfstep/

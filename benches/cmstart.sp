@@ -31,7 +31,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(tank_p) v(tank_n)
-tran 0.5p 20n 0 0.5p
+tran 0.49p 20n 0 0.49p
 wrdata cmstart v(tank_p) v(tank_n)
 .endc
 .end

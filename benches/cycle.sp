@@ -59,6 +59,6 @@ xnoise2 xdut.tank_p xdut.tank_n startup_noise_364n
 .option klu
 .control
 save v(xdut.tank_p) v(xdut.tank_n)
-tran 1p 390n 0 2p
+tran 1p 390n 0 1.9p
 .endc
 .end

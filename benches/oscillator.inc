@@ -28,4 +28,11 @@ xcore  vdd 0 tank_p tank_n emit_p emit_n tail_p tail_n vb2 casc_p casc_n out_p o
 xind   tank_p tank_n vb1 emit_p emit_n tail_p tail_n vco24_ind
 xtune  tank_p tank_n vtune vb1 band_q vdd_dig 0 vco24_tune
 xbuf   vdd 0 out_p out_n vbp enable lo_p lo_n vco24_buffer
+
 rload  lo_p lo_n 100
+
+* ---------------------------------------------------------------- operating point
+* From a cold start with the band switch on, the operating point failed at
+* 85 C (gmin and source stepping both gave up on the replica). A nodeset near
+* the running bias is released before the final solution.
+.nodeset v(vb1)=1.1 v(vb2)=2.08 v(xbias.ref)=1.9 v(vbp)=1.9

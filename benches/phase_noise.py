@@ -84,7 +84,7 @@ def transient(folder, circuit, tag):
         "xnoise tank_p tank_n startup_noise_0n",
         ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         "save v(tank_p) v(tank_n) v(emit_p) v(emit_n) l.xind.le_p#branch l.xind.le_n#branch",
-        f"tran 0.5p {TRAN_STOP:g} 0 0.5p",
+        f"tran 0.49p {TRAN_STOP:g} 0 0.49p",
         "let tail = (l.xind.le_p#branch + l.xind.le_n#branch) / 2",
         "let tank = v(tank_p) - v(tank_n)",
         "let port_p = v(tank_p) - v(emit_p)",

@@ -62,6 +62,6 @@ cready ready 0 50f
 .option klu
 .control
 save i(vsdd) i(vsdig) i(vsref) v(iref)
-tran 10p 200n 0 20p
+tran 10p 200n 0 19p
 .endc
 .end

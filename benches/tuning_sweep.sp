@@ -26,6 +26,9 @@ vco24 seven-point tuning sweep of each band
 xnoise tank_p tank_n startup_noise_0n
 
 .option klu
+* The pinned step is 0.24 ps, not 0.25 ps. A step that divides the source
+* edges reaches each edge a hair short of it, and ngspice then stops on a
+* step near 1e-22 s.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -36,7 +39,7 @@ foreach b 0 1
     alterparam band = $b
     alterparam vtune = $v
     reset
-    tran 0.25p 20n 0 0.25p
+    tran 0.24p 20n 0 0.24p
     wrdata tuning_b{$b}_v{$v} v(tank_p) v(tank_n)
     destroy all
   end

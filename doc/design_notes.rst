@@ -110,3 +110,21 @@ took 21005 points and 45 s; with no noise source it took 12008 points and
 seeded piecewise-linear source over an 8 ns window around core enable,
 written by benches/startup_noise.py with the same density, so the rest of
 the run keeps the pinned step without breakpoints.
+
+3.2 The kicked beta-helper stopped the whole-circuit transient
+---------------------------------------------------------------
+
+In the system bench every run stopped about 1 ns after core enable with
+"Timestep too small" on the beta-helper (tt, all seven runs, 0.25 ps pinned
+step). At that moment ref has been kicked to 0.95 V while the helper's
+collector supply is still open, so the helper sits in deep saturation with
+both junctions near 0.9 V, and its internal collector node rang by 14 mV a
+step until the step collapsed. The same deck passed at a 1 ps step, and
+failed with gear at 0.15 ps, without KLU, with itl4 = 100, with gmin raised
+to 1e-12, with abstol 1e-10, with the helper's self-heating off, and with
+the collector short held until the supply closes. A 2 kohm rppd in series
+with the helper's base limits its base current in saturation; the run then
+passes, vb1 rises as before (0.32 V at 1.7 ns after core enable, the same as
+the 1 ps run without it), and the bias loop keeps 85 to 116 degrees of phase
+margin (bias bench, three corners). Removing the kick capacitor also passed
+and changed the vb1 rise little; the kick stays, as the loop's dominant pole.

@@ -117,7 +117,7 @@ unless it says otherwise.
      - No figure checked the thin-oxide voltage; the wake-up step could put
        1.5 V on a varactor gate.
      - major
-     - Varactor gates biased at 0.8 vb1 and moving with it.
+     - Varactor gates biased at 0.7 vb1 and moving with it.
      - project row thin_oxide_voltage: cycle bench with vdd_dig at 1.32 V,
        peak voltage between any two terminals of every thin-oxide MOS of the
        macro's own blocks.
