@@ -56,9 +56,10 @@ xnoise2 xdut.tank_p xdut.tank_n startup_noise_364n
 .include probes_hbt.inc
 .include probes_mos.inc
 
+* a save command in .control would drop the probes' .save lines
+.save v(xdut.tank_p) v(xdut.tank_n)
 .option klu
 .control
-save v(xdut.tank_p) v(xdut.tank_n)
 tran 1p 390n 0 1.9p
 .endc
 .end

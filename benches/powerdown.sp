@@ -53,15 +53,22 @@ cready ready 0 50f
 .include probes_hbt.inc
 .include probes_mos.inc
 
-.meas tran idd_vdd_ua  avg par('-i(vsdd)*1e6')  from=100n to=200n
-.meas tran idd_dig_ua  avg par('-i(vsdig)*1e6') from=100n to=200n
-.meas tran iref_pin_ua avg par('-i(vsref)*1e6') from=100n to=200n
-.meas tran iref_pin_v  avg v(iref)              from=100n to=200n
-.meas tran idd_ua      param='idd_vdd_ua + idd_dig_ua + iref_pin_ua'
 
+* a save command in .control would drop the probes' .save lines
+.save i(vsdd) i(vsdig) i(vsref) v(iref)
 .option klu
 .control
-save i(vsdd) i(vsdig) i(vsref) v(iref)
 tran 10p 200n 0 19p
+* Each sense source carries the pin current into the macro as a positive
+* current.
+meas tran idd_vdd_a  avg i(vsdd)  from=100n to=200n
+meas tran idd_dig_a  avg i(vsdig) from=100n to=200n
+meas tran iref_pin_a avg i(vsref) from=100n to=200n
+meas tran iref_pin_v avg v(iref)  from=100n to=200n
+let idd_vdd_ua = idd_vdd_a*1e6
+let idd_dig_ua = idd_dig_a*1e6
+let iref_pin_ua = iref_pin_a*1e6
+let idd_ua = idd_vdd_ua + idd_dig_ua + iref_pin_ua
+print idd_vdd_ua idd_dig_ua iref_pin_ua idd_ua
 .endc
 .end

@@ -51,35 +51,39 @@ def flatten(subcircuits, cell, path, nets):
             yield f"{path}.{instance}", child, names
 
 
+def probe(name, high, low, kinds):
+    """A behavioural source carrying v(high) - v(low) on a net of its own, saved
+    and measured. .meas reads saved vectors only and takes no v(a,b)."""
+    terms = [f"v({high})" if high != "0" else "", f"-v({low})" if low != "0" else ""]
+    lines = [f"bprobe_{name} probe_{name} 0 v={''.join(terms)}\n", f".save v(probe_{name})\n"]
+    suffixes = {"max": "_hi", "min": "_lo"} if len(kinds) > 1 else {kinds[0]: ""}
+    lines += [f".meas tran {name}{suffixes[kind]} {kind} v(probe_{name})\n" for kind in kinds]
+    return lines
+
+
 def probe_lines(top_instance="xdut"):
     files = [ROOT / "spice" / f"{block}.sp" for block in BLOCKS]
     missing = [str(path) for path in files if not path.exists()]
     if missing:
         sys.exit(f"probes.py: missing {', '.join(missing)}")
     subcircuits = read_subcircuits(files)
-    ports = subcircuits["vco24"][0]
-    leaves = list(flatten(subcircuits, "vco24", top_instance, {port: port for port in ports}))
+    # Every bench ties the macro's vss pin to ground.
+    ports = {port: "0" if port == "vss" else port for port in subcircuits["vco24"][0]}
+    leaves = list(flatten(subcircuits, "vco24", top_instance, ports))
     hbt, mos = [HEADER], [HEADER]
-    hbt_nets, mos_nets = set(), set()
     for path, cell, nets in leaves:
         tag = path.split(".", 1)[1].replace(".", "_")
         if cell == "npn13g2":
-            hbt.append(f".meas tran vce_{tag} max v({nets[0]},{nets[2]})\n")
-            hbt_nets.update((nets[0], nets[2]))
+            hbt += probe(f"vce_{tag}", nets[0], nets[2], ["max"])
         elif cell in ("sg13_lv_nmos", "sg13_lv_pmos"):
             terminals = dict(zip("dgsb", nets))
             for first, second in itertools.combinations("dgsb", 2):
                 if terminals[first] == terminals[second]:
                     continue
-                pair = f"v({terminals[first]},{terminals[second]})"
-                mos.append(f".meas tran vox_{tag}_{first}{second}_hi max {pair}\n")
-                mos.append(f".meas tran vox_{tag}_{first}{second}_lo min {pair}\n")
-                mos_nets.update((terminals[first], terminals[second]))
+                mos += probe(f"vox_{tag}_{first}{second}", terminals[first], terminals[second],
+                             ["max", "min"])
     if len(hbt) < 2 or len(mos) < 2:
         sys.exit("probes.py: found no npn13G2 or no thin-oxide MOS under vco24")
-    # .meas reads saved vectors only, so every probed net is saved.
-    hbt += [f".save v({net})\n" for net in sorted(hbt_nets - {"0"})]
-    mos += [f".save v({net})\n" for net in sorted(mos_nets - {"0"})]
     return "".join(hbt), "".join(mos)
 
 

@@ -58,6 +58,8 @@ xnoise xdut.tank_p xdut.tank_n startup_noise_14n
 * ---------------------------------------------------------------- device voltages
 .include probes_hbt.inc
 
+* a save command in .control would drop the probes' .save lines
+.save v(en) v(xdut.core_en) v(ready) v(xdut.tank_p) v(xdut.tank_n) v(lo_p) v(lo_n) i(vdd) i(vdig) v(vdd_s) v(vdig_s)
 .option klu
 * The pinned step is 0.24 ps, not 0.25 ps. A step that divides the source
 * edges reaches each edge a hair short of it, and ngspice then stops on a
@@ -66,7 +68,6 @@ xnoise xdut.tank_p xdut.tank_n startup_noise_14n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(en) v(xdut.core_en) v(ready) v(xdut.tank_p) v(xdut.tank_n) v(lo_p) v(lo_n) i(vdd) i(vdig) v(vdd_s) v(vdig_s)
 tran 0.24p 95.5n 0 0.24p
 let en_pin = v(en)
 let core_en = v(xdut.core_en)

@@ -21,9 +21,9 @@ xm_hold          shift       shift_b     vdd         vdd         sg13_hv_pmos w=
 
 * ---------------------------------------------------------------- enable drivers
 * Everything runs from shift_b, which falls fast at turn-on and rises only
-* after shift has fallen at turn-off. en_hv rises hard to kick ref and falls
-* through a weak nmos, so at turn-off ref drops only after late_b has opened
-* the helper's collector supply.
+* after shift has fallen at turn-off. en_hv rises hard and falls through a
+* weak nmos, so at turn-off ref drops only after late_b has opened the
+* helper's collector supply.
 xm_fast_n        en_fast     shift_b     vss         vss         sg13_hv_nmos w=4u   l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm_fast_p        en_fast     shift_b     vdd         vdd         sg13_hv_pmos w=8u   l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xm_fast_b_n      en_fast_b   en_fast     vss         vss         sg13_hv_nmos w=8u   l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -35,9 +35,10 @@ xm_en_b_p        en_hv_b     en_hv       vdd         vdd         sg13_hv_pmos w=
 
 * ---------------------------------------------------------------- late enable
 * late_b falls about 0.5 ns after en_hv rises and rises one gate after
-* en_fast falls. The helper's collector supply closes only once ref has been
-* kicked, so the helper is never off with its collector at vdd and its
-* emitter low. At turn-off the same edge stops the mirror and opens the
+* en_fast falls. ref is kicked by delay, on the same edge that closes the
+* helper's collector supply, so the helper is neither off with its
+* collector at vdd and its emitter low nor driven hard with no collector
+* supply. At turn-off the same edge stops the mirror and opens the
 * offset resistor, so vb2 keeps its offset on its capacitor. The edge is
 * left near 1 ns, because a sharper one couples through the switch overlaps
 * and lifts vb2 and the helper's collector.
@@ -110,8 +111,8 @@ xc_bp            vbp         vss         cap_cmim w=36.5u l=36.5u               
 * ---------------------------------------------------------------- fast charge
 * ref is kicked to about 0.7 vdd, below its final level at every corner, so
 * iref finishes the charge and vb1 does not overshoot. The same capacitor is
-* the loop's dominant pole, with en_hv as its ground while running.
-xc_ref_kick      en_hv       ref         cap_cmim w=10.5u l=10.5u                                                                 ; 0.17 pF
+* the loop's dominant pole, with delay as its ground while running.
+xc_ref_kick      delay       ref         cap_cmim w=10.5u l=10.5u                                                                 ; 0.17 pF
 xc_mirror_kick   late_b      mirror_gate cap_cmim w=18.2u l=18.2u                                                                 ; pulls the gate down 0.3 vdd
 
 * ---------------------------------------------------------------- keeper ladder
