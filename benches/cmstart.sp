@@ -6,8 +6,7 @@ vco24 start-up from common-mode noise only
 * operating point, high band at vtune = 1.2 V. The same seeded noise current
 * is injected from each tank node to ground for the first 8 ns, so the drive
 * is common mode only. With C2 between the emitters the common mode has no
-* Colpitts feedback: its amplitude must die away while the differential
-* mode, which no source drives, stays at the numerical floor.
+* Colpitts feedback, so whatever oscillation builds up is differential.
 
 .include ../spice/vco24_core.sp
 .include ../spice/vco24_tune.sp

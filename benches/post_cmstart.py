@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from vco24meas import waves
+from vco24meas import oscillation, waves
 
 NOISE_END = 8e-9
 FINAL_SPAN = 4e-9
@@ -32,6 +32,16 @@ def main(folder):
     print(f"cm_drive_mv = {half_swing(time, common, 0.0, NOISE_END) * 1e3:.3f}")
     print(f"cm_final_mv = {half_swing(time, common, stop - FINAL_SPAN, stop) * 1e3:.4f}")
     print(f"dm_final_mv = {half_swing(time, differential, stop - FINAL_SPAN, stop) * 1e3:.4f}")
+
+    # The differential mode grows from rounding alone, so what tells the two
+    # modes apart is the phase between the tank nodes: 180 degrees for the
+    # differential mode, near 0 if each half ran as a Colpitts of its own.
+    centres, freqs = oscillation.frequency_windows(time, differential, NOISE_END)
+    frequency = oscillation.final_value(centres, freqs, last=FINAL_SPAN)
+    phase = oscillation.phase_difference_deg(time, record["v(tank_p)"], record["v(tank_n)"],
+                                             frequency, stop - FINAL_SPAN, stop)
+    print(f"f_ghz = {frequency / 1e9:.4f}")
+    print(f"tank_phase_deg = {abs(phase):.2f}")
 
 
 if __name__ == "__main__":

@@ -116,6 +116,59 @@ the run keeps the pinned step without breakpoints.
 
 In the system bench every run stopped about 1 ns after core enable with
 "Timestep too small" on the beta-helper (tt, all seven runs, 0.25 ps pinned
+step). At that moment ref had been kicked to 0.95 V by en_hv while the
+helper's collector supply was still open, so the helper sat in deep
+saturation with both junctions near 0.9 V, and its internal collector node
+rang by 14 mV a step until the step collapsed. The same deck passed at a
+1 ps step, and failed with gear at 0.15 ps, without KLU, with itl4 = 100,
+with gmin raised to 1e-12, with abstol 1e-10, with the helper's
+self-heating off, and with the collector short held until the supply
+closed. A 2 kohm rppd in series with the helper's base let the tt system
+runs through, but the cycle bench at 2.625 V still stopped in the same way
+2 ns after core enable.
+
+The kick capacitor now hangs on delay, whose rising edge is the one that
+closes the helper's collector supply, so the helper is never driven before
+it has a collector supply. The cycle bench then runs through core enable
+(tt, 2.625 V), the peak Vce of the first 30 ns is 1.43 V (Q2), and the bias
+loop keeps 88 to 119 degrees of phase margin at the three corners (bias
+bench). The base resistor stays, since it limits the base current if the
+helper saturates at turn-off. The centre tap rises as before, 0.32 V 1.7 ns
+after core enable in both versions.
+
+5 Benches
+=========
+
+5.1 No operating point with the bias on: the bench reference ran backwards
+---------------------------------------------------------------------------
+
+Every deck that started with the bias cell enabled stopped with "Transient
+op failed" and the beta-helper or the replica named as the trouble, at all
+three temperatures. The bench's reference source was written
+``iref_ref 0 ref_d 200u``, which pushes 200 uA into the diode of the pMOS
+mirror, so the mirror was off, ref_d sat at 3.4 V and the bias cell got no
+reference current at all (settling transient read at 27 C: iref pin 1.18 V,
+loop-probe current 1 uA, vb1 0.40 V after 30 ns). Written
+``iref_ref ref_d 0 200u`` in every bench, the operating point converges at
+-40, 27 and 85 C with vb1 at 1.167, 1.117 and 1.069 V and vbp one Vbe under
+vdd (1.91, 1.88, 1.85 V).
+
+5.2 Start-up noise cut the pinned step every 5 ps
+--------------------------------------------------
+
+trrandom sets a breakpoint at every sample, and ngspice restarts at a tenth
+of the step after each one. With 1 ps samples a 3 ns run of the oscillator
+took 21005 points and 45 s; with no noise source it took 12008 points and
+26 s (same deck, tt, 0.25 ps pinned step). The start-up noise is now a
+seeded piecewise-linear source over an 8 ns window around core enable,
+written by benches/startup_noise.py with the same density, so the rest of
+the run keeps the pinned step without breakpoints.
+
+3.2 The kicked beta-helper stopped the whole-circuit transient
+---------------------------------------------------------------
+
+In the system bench every run stopped about 1 ns after core enable with
+"Timestep too small" on the beta-helper (tt, all seven runs, 0.25 ps pinned
 step). At that moment ref has been kicked to 0.95 V while the helper's
 collector supply is still open, so the helper sits in deep saturation with
 both junctions near 0.9 V, and its internal collector node rang by 14 mV a
@@ -128,3 +181,37 @@ passes, vb1 rises as before (0.32 V at 1.7 ns after core enable, the same as
 the 1 ps run without it), and the bias loop keeps 85 to 116 degrees of phase
 margin (bias bench, three corners). Removing the kick capacitor also passed
 and changed the vb1 rise little; the kick stays, as the loop's dominant pole.
+
+5.3 The device-voltage probes measured nothing
+-----------------------------------------------
+
+Every system run ended with 36 failed measures ("no such vector as
+v(xdut.xbias.replica_c,xdut.xbias.replica_e)"), which voids the run. Two
+causes stacked. A save command inside .control replaces the .save lines of
+the netlist, so the probed nets were never kept, and ngspice's .meas takes
+no v(a,b) form even when both nets are saved. Each probe is now a
+behavioural source carrying the difference on a net of its own, saved by a
+.save line, and the benches name their own nets in .save lines too.
+
+5.4 Power-down current had the wrong sign and a measure that failed twice
+--------------------------------------------------------------------------
+
+The powerdown bench took the negative of each sense source's current,
+which for a series source in the supply line is already positive into the
+macro, so idd_ua would have read below zero. Its param measures were also
+read a second time at the end of the run and printed "failed". The
+currents are now averaged by meas in .control and scaled with let. At tt
+the macro draws 0.71 uA with en low and the clock running, and the worst
+npn13G2 sees 1.42 V at 2.625 V (powerdown bench).
+
+5.5 A pinned step that divides the source edges
+------------------------------------------------
+
+With the band pin high, all four high-band system runs stopped at exactly
+2.5 ns, the first clock edge, after a last step of 2.5e-24 s, blaming a
+different device each time. The clock edge lies on the 0.25 ps grid, and
+the run reached it 1.4e-22 s short, which ngspice takes as a step of its
+own rather than as the edge. delmin is derived from the maximum step and
+could not be set. With the maximum step at 0.24 ps the same deck runs
+through the edge. The cycle and powerdown benches were moved off their
+round steps for the same reason (1.9 ps and 19 ps).

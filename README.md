@@ -23,7 +23,7 @@ settled.
 
 RESULTS_TABLE
 
-## 1 Pins
+## 2 Pins
 
 The macro has the pins below. Logic pins are in the vdd_dig domain.
 
@@ -44,7 +44,33 @@ The macro has the pins below. Logic pins are in the vdd_dig domain.
 `en` must change on the falling clock edge. `ready` assumes that `iref` is
 present; a bias-good condition on `ready` is not built yet.
 
-## 2 Files
+## 3 Operation
+
+The sequencer counts rising clock edges while `en` is high. `rst_n` low or
+`en` low clears it at once, which takes the bias, core and buffer down
+together. The band bit is taken from the pin while the macro is idle and
+held from the first edge on, so a change of `band` during a chirp has no
+effect.
+
+The wake-up sequence is given below for the 40 MHz clock, with `en` raised
+0.1 ns after a falling edge as in the system bench.
+
+| rising edge after en | time after en | action |
+|---|---|---|
+| first | 12.5 ns | band held, bias_en and core_en high, fast charge of the centre tap |
+| second | 37.5 ns | buf_en high, LO buffer on |
+| third | 62.5 ns | ready high |
+
+The bias cell kicks the reference node and closes the beta-helper's
+collector supply on the same edge, so the centre tap charges at about
+3 mA. The varactor gates are biased at 0.7 vb1 through rppd and move with
+the tank's DC level, and the band switch's drain and source are taken to a
+fraction of the same bias, so the thin-oxide devices follow vb1 at wake-up
+and never see vdd_dig directly. In power-down the keeper ladder in rhigh
+holds vbp, vb2 and the cascode nodes to keep every npn13G2 under 1.5 V. The
+cycle and powerdown benches measure both voltages (section 1).
+
+## 4 Files
 
 | folder | contents |
 |---|---|
@@ -57,12 +83,21 @@ present; a bias-good condition on `ready` is not built yet.
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table and design notes |
 
-## 3 Use
+## 5 Use
 
 `make` builds the sequencer for Icarus and runs the system bench at tt,
 printing its figures. `make test` runs the measurement tests and the whole
 sign-off, then prints signoff/pending. `.ci/run` installs what the checks use
 and calls `make test`.
+
+Three design runs are kept out of CI, because of their CPU time. Each runs
+through `signoff sim` on benches/extra.toml, whose rows are stretch rows.
+
+| target | what it runs |
+|---|---|
+| `make halfstep` | the tuning bench and the tt system run at high band and vtune 1.2 V, at the pinned 0.24 ps step and at 0.12 ps |
+| `make sweep` | seven tuning points of each band at every corner and both temperature ends |
+| `make cmstart` | the oscillator driven by common-mode noise only, tt |
 
 The sign-off tool `signoff` is needed and is not part of this project. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
