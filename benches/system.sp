@@ -58,6 +58,10 @@ xnoise xdut.tank_p xdut.tank_n startup_noise_14n
 * ---------------------------------------------------------------- device voltages
 .include probes_hbt.inc
 
+* ---------------------------------------------------------------- LO buffer tail headroom
+.save v(xdut.xbuf.tail)
+.meas tran buffer_tail_min_v min v(xdut.xbuf.tail) from=85.5n to=95.5n
+
 * a save command in .control would drop the probes' .save lines
 .save v(en) v(xdut.core_en) v(ready) v(xdut.tank_p) v(xdut.tank_n) v(lo_p) v(lo_n) i(vdd) i(vdig) v(vdd_s) v(vdig_s)
 .option klu

@@ -72,12 +72,13 @@ unless it says otherwise.
      - major
      - Followers AC-coupled into the pair, pair bases biased from vbp.
      - system bench printing lo_dbm at every corner, with the pair's
-       emitter headroom.
+       emitter headroom over the final 10 ns (buffer_tail_min_v).
    * - R6
      - The integrator lowers the frequency by (w h)^2/12; a step change at
        buf_en moves the reading by more than 5 MHz.
      - major
-     - Every frequency deck pins its maximum step for the whole run.
+     - Every frequency deck pins its maximum step for the whole run, at
+       0.24 ps with trapezoidal integration.
      - ``make halfstep`` runs the tuning bench and one tt system run at half
        the pinned step and records the differences (not in CI).
    * - R7
@@ -104,7 +105,9 @@ unless it says otherwise.
      - minor
      - C2 between the emitters.
      - tuning bench prints tank_phase_deg; ``make cmstart`` starts the core
-       from common-mode noise only (not in CI).
+       from common-mode noise only (not in CI). At tt the oscillation that
+       builds up has 179.98 degrees between the tank nodes, so it is
+       differential.
    * - S1
      - At turn-off vb2 stays high for microseconds while Q1 turns off, so Q2
        charges the cascode node and Q1 sees about 1.6 V after every chirp.

@@ -72,11 +72,13 @@ cycle and powerdown benches measure both voltages (section 1).
 
 ## 4 Files
 
+The project's files are grouped by folder as below.
+
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit per block, and the top level vco24.sp |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | ngspice benches, their measurement scripts and the generated device probes |
+| benches/ | ngspice benches, their measurement scripts, the generated device probes and start-up noise, and extra.toml for the design runs |
 | vco24meas/ | measurement package (numpy, scipy) used by the benches |
 | char/ | npn13G2 noise characterisation that set Q1's current density |
 | tests/ | unit tests of the measurements; tests/cases holds the project's own test inputs |
