@@ -5,8 +5,6 @@ import os
 import pathlib
 import sys
 
-import numpy as np
-
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from vco24meas import oscillation, waves
@@ -15,23 +13,15 @@ NOISE_END = 8e-9
 FINAL_SPAN = 4e-9
 
 
-def half_swing(time, signal, start, stop):
-    """Half the peak-to-peak of signal over [start, stop]."""
-    window = (time >= start) & (time <= stop)
-    if np.count_nonzero(window) < 10:
-        raise ValueError(f"fewer than 10 samples from {start:.3g} to {stop:.3g} s")
-    return float(np.ptp(signal[window]) / 2)
-
-
 def main(folder):
     record = waves.read_wrdata(folder / "cmstart")
     time = record["time"]
     common = (record["v(tank_p)"] + record["v(tank_n)"]) / 2
     differential = record["v(tank_p)"] - record["v(tank_n)"]
     stop = time[-1]
-    print(f"cm_drive_mv = {half_swing(time, common, 0.0, NOISE_END) * 1e3:.3f}")
-    print(f"cm_final_mv = {half_swing(time, common, stop - FINAL_SPAN, stop) * 1e3:.4f}")
-    print(f"dm_final_mv = {half_swing(time, differential, stop - FINAL_SPAN, stop) * 1e3:.4f}")
+    print(f"cm_drive_mv = {oscillation.half_swing(time, common, 0.0, NOISE_END) * 1e3:.3f}")
+    print(f"cm_final_mv = {oscillation.half_swing(time, common, stop - FINAL_SPAN, stop) * 1e3:.4f}")
+    print(f"dm_final_mv = {oscillation.half_swing(time, differential, stop - FINAL_SPAN, stop) * 1e3:.4f}")
 
     # The differential mode grows from rounding alone, so what tells the two
     # modes apart is the phase between the tank nodes: 180 degrees for the

@@ -7,8 +7,8 @@ import unittest
 
 import numpy as np
 
-from vco24meas.oscillation import (amplitude_windows, crossings, final_value, phase_difference_deg,
-                                   frequency_windows, settle_time)
+from vco24meas.oscillation import (amplitude_windows, crossings, final_value, half_swing,
+                                   phase_difference_deg, frequency_windows, settle_time)
 
 F0 = 24.0e9
 
@@ -283,3 +283,26 @@ class PhaseDifferenceTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+# ---------------------------------------------------------------- half swing
+
+class HalfSwing(unittest.TestCase):
+
+    def test_window_of_a_growing_tone(self):
+        t = simulator_grid(4e-9)
+        v = 0.1 + np.where(t < 2e-9, 0.2, 0.5) * np.sin(2 * np.pi * F0 * t)
+        self.assertAlmostEqual(half_swing(t, v, 0.0, 1.9e-9), 0.2, delta=2e-3)
+        self.assertAlmostEqual(half_swing(t, v, 2.1e-9, 4e-9), 0.5, delta=5e-3)
+
+    def test_too_few_samples(self):
+        t = simulator_grid(1e-9)
+        with self.assertRaises(ValueError):
+            half_swing(t, np.sin(2 * np.pi * F0 * t), 0.5e-9, 0.501e-9)
+
+    def test_garbled_input(self):
+        t = simulator_grid(1e-9)
+        v = np.sin(2 * np.pi * F0 * t)
+        v[5] = np.nan
+        with self.assertRaises(ValueError):
+            half_swing(t, v, 0.0, 1e-9)

@@ -54,6 +54,17 @@ def frequency_windows(t, v, start, window=1e-9):
     return centres, freqs
 
 
+def half_swing(t, v, start, stop):
+    """Half the peak-to-peak of v over [start, stop], at least ten samples."""
+    t, v = record(t, v)
+    start = finite(start, "start")
+    stop = finite(stop, "stop")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise ValueError(f"fewer than 10 samples from {start:g} to {stop:g} s")
+    return float(np.ptp(v[inside]) / 2)
+
+
 def amplitude_windows(t, v, start, window=1e-9):
     """Mean half peak-to-peak over the complete cycles in each window."""
     t, v = record(t, v)
