@@ -215,3 +215,18 @@ own rather than as the edge. delmin is derived from the maximum step and
 could not be set. With the maximum step at 0.24 ps the same deck runs
 through the edge. The cycle and powerdown benches were moved off their
 round steps for the same reason (1.9 ps and 19 ps).
+
+5.6 Operating points that failed cold
+-------------------------------------
+
+In the first whole sign-off run every ss_cold system run failed its
+power-down operating point on the replica, and the tuning bench failed its
+running operating point at tt and -40 C, with singular-matrix warnings on
+the band switch's drain and source and on internal nodes of off pMOS
+devices. At -40 C these nodes are tied down by junction leakage alone.
+Raising gmin to 1e-12, loosening reltol, more gmin steps, a 1 Mohm keeper on
+the switch drive, and behavioural or linear probe sources in place of the
+saved nets all failed the same way. rshunt = 1e12 in the sign-off options (1
+Tohm from every node to ground) lets both operating points converge, with
+and without the bias nodeset, and adds under 2 nA to the power-down
+current.
