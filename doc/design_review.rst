@@ -86,7 +86,9 @@ unless it says otherwise.
      - major
      - KLU for transients, only needed nodes saved, faults aimed at short
        benches.
-     - CPU time of each bench at tt and of the whole CI run in the README.
+     - CPU time of each bench at tt and of the whole CI run in the README:
+       116 minutes on 8 cores and 756 minutes of CPU, 538 of them in the 17
+       system runs, so the budget is still missed (open).
    * - R8
      - In power-down the outside source kept pushing 200 uA into iref.
      - major

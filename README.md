@@ -21,7 +21,68 @@ settled.
  ready ◄── vco24_seq
 ```
 
-RESULTS_TABLE
+## 1 Results
+
+The table gives the worst figure of each row at each corner, from the
+schematic netlists with estimated wire loads, as printed by the sign-off
+run of commit a3edf5e by .ci/run on a clean clone on 2026-12-21. Every row
+runs at every corner that it names, and the state is signoff's. That run
+ended SIGNOFF FAIL, because the pending list did not yet name every row
+missed. signoff/pending now lists each of them with its figure and reason;
+the run has not been repeated since.
+
+| row | limit | tt | ss_cold | ff_hot | state |
+|---|---|---|---|---|---|
+| coverage_low | at most 23.8 GHz | 22.7285 | 21.7873 | 23.7884 | met |
+| coverage_high | at least 24.5 GHz | 25.7387 | 24.6472 | 26.9532 | met |
+| band_overlap | at least 100 MHz | 748.1 | 546.3 | 978.5 | met |
+| startup_amplitude | at most 25 ns | 5 | 8 | 4 | met |
+| startup_frequency | at most 25 ns | 23 | 26 | 19 | missed |
+| ready_time | at most 75 ns | 62.808 | 62.893 | 62.764 | met |
+| ready_after_startup | at least 0 ns | 27.029 | 24.046 | 31.017 | met |
+| output_power | at least -5 dBm | -1.124 | -2.396 | 0.355 | met |
+| power | at most 80 mW | 69.025 | - | - | met |
+| hbt_voltage | at most 1.5 V | 1.5692 | 1.6596 | 1.4399 | missed |
+| function_low_typical | at most 23.8 GHz | 22.6998 | - | - | met |
+| function_high_typical | at least 24.5 GHz | 25.799 | - | - | met |
+| function_low | at most 23.8 GHz | 22.6998 | 21.7873 | 23.7326 | met |
+| function_high | at least 24.5 GHz | 25.799 | 24.773 | 26.9533 | met |
+| phase_noise | at most -95 dBc/Hz | -87.57 | -87.34 | -88.69 | missed; no figure at ss_cold 85 C |
+| phase_noise_mismatch | at most -95 dBc/Hz | -88.57 | - | - | missed; 8 of 10 samples give no figure |
+| phase_noise_stretch | at most -100 dBc/Hz | -87.57 | -87.34 | -88.69 | stretch, missed |
+| bias_stability | at least 45 deg | 94.4921 | 118.668 | 87.6683 | met |
+| powerdown_current | at most 2 uA | - | - | 1.20897 | stretch, met |
+| model_agreement | at most 1 % | - | - | - | not built |
+| logic_bench | at most 0 | - | - | - | not built |
+| logic_reset | at most 0 | - | - | - | not built |
+| flow_setup | at least 0 ns | - | - | - | not built |
+| flow_hold | at least 0 ns | - | - | - | not built |
+| flow_violations | at most 0 | - | - | - | not built |
+| startup_midtune_frequency | at most 25 ns | - | 22 | - | met |
+| startup_midtune_amplitude | at most 25 ns | - | 8 | - | met |
+| hbt_voltage_cycle | at most 1.5 V | - | - | 1.4452 | no figure at tt and ss_cold |
+| thin_oxide_voltage | at most 1.32 V | - | - | 1.4103 | missed; no figure at tt and ss_cold |
+| hbt_voltage_powerdown | at most 1.5 V | 1.418 | 1.4181 | 1.4155 | met |
+| band_branch_q | at least 30 | 38.41 | 29.37 | 42.66 | missed |
+| varactor_branch_q | at least 20 | 30.15 | 31.34 | 28.9 | met |
+
+The CPU time of each bench is given below, from the same run (one ngspice
+thread a run, 8 runs at a time on 8 cores). The system bench dominates, and
+the whole run does not fit the 30 minutes aimed at on 8 cores. At 756
+minutes of CPU it would take over 6 hours on 2 cores, against the 120
+minutes allowed.
+
+| bench | runs per CI | CPU time of one run at tt | CPU time in all |
+|---|---|---|---|
+| system | 17 | 31.9 min | 538 min |
+| tuning | 6 | 21.8 min | 130 min |
+| phase_noise | 16 | 3.5 min (9.1 min the longest) | 74 min |
+| cycle | 3 | stopped after 0.8 min (22 min at ff_hot) | 23 min |
+| powerdown | 4 | 0.7 min | 3 min |
+| bias | 3 | 1 s | 6 s |
+| branches | 3 | 1 s | 2 s |
+| whole CI (.ci/run) | | | 116 min on 8 cores, 756 min of CPU |
+
 
 ## 2 Pins
 
