@@ -119,7 +119,9 @@ unless it says otherwise.
      - vb2 is discharged actively to its keeper level, and the cascode nodes
        have keepers of their own.
      - project row hbt_voltage_cycle: cycle bench (enable, 300 ns off, enable
-       again) at 2.625 V taking vce_peak_v over the whole run.
+       again) at 2.625 V taking vce_peak_v over the whole run. 1.445 V at
+       ff_hot; at tt and ss_cold the run stops after the first core enable
+       (open, in signoff/pending).
    * - S2
      - No figure checked the thin-oxide voltage; the wake-up step could put
        1.5 V on a varactor gate.
@@ -127,7 +129,8 @@ unless it says otherwise.
      - Varactor gates biased at 0.7 vb1 and moving with it.
      - project row thin_oxide_voltage: cycle bench with vdd_dig at 1.32 V,
        peak voltage between any two terminals of every thin-oxide MOS of the
-       macro's own blocks.
+       macro's own blocks. The case holds for the band switch, 1.41 V from
+       gate to drain at ff_hot (open, in signoff/pending).
    * - S3
      - Capacitance-only extraction omits the lead inductance of the drawn
        core, which moves the 50 pH tank out of band.
