@@ -230,3 +230,17 @@ saved nets all failed the same way. rshunt = 1e12 in the sign-off options (1
 Tohm from every node to ground) lets both operating points converge, with
 and without the bias nodeset, and adds under 2 nA to the power-down
 current.
+
+5.7 The cycle bench stops after the first core enable at tt and ss_cold
+-----------------------------------------------------------------------
+
+In the CI run of commit a3edf5e the cycle bench (1.9 ps maximum step) ran
+through at ff_hot but stopped at tt and ss_cold about 1 ns after the first
+core enable, again with a step near 2e-24 s on the beta-helper, on one of
+the 5 ps corners of the start-up noise. Run again at tt to 20 ns, it stops
+the same way at 1.9 ps and at 1.0 ps (17.6 ns), and runs through at
+1.7 ps. The stop therefore depends on where the step falls against the
+noise corners while the helper is slewing the centre tap, and a different
+step only moves it. The figures at tt and ss_cold stay missing until the
+helper's start-up, or the noise source's corners, are changed; the rows
+are in signoff/pending.
