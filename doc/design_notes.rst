@@ -56,9 +56,15 @@ gate resistance will come from the layout.
 -------------------------------------
 
 A 260 um switch gave an on-state band-branch Q of 29.4 at tt, and 320 um
-gave 27.8 at ss_cold with vdd_dig at 1.08 V (branches bench). The switch is
-now 380 um, Q 32.7 at ss_cold, and its larger off capacitance lowers the
-band step, which the frequency plan absorbs.
+gave 27.8 at ss_cold with vdd_dig at 1.08 V (branches bench). 380 um gave
+32.7 at ss_cold (branches bench, before the switch drive was reworked), and
+its larger off capacitance lowers the band step, which the frequency plan
+absorbs. The switch is now 400 um, with its drain and source taken to a
+fraction of the varactor gate bias. In the CI run of commit a3edf5e its Q
+is 38.4 at tt and 42.7 at ff_hot but 29.4 at ss_cold, under the 30 of the
+project's row, so the row stays in signoff/pending. The switch's
+on-resistance at vdd_dig = 1.08 V and -40 C has not been traded against
+its off capacitance again yet.
 
 3 Bias and power-down
 =====================

@@ -132,9 +132,9 @@ unless it says otherwise.
        macro's own blocks. The case holds for the band switch, 1.41 V from
        gate to drain at ff_hot (open, in signoff/pending).
    * - S3
-     - Capacitance-only extraction omits the lead inductance of the drawn
+     - Capacitance-only extraction omits the wiring inductance of the drawn
        core, which moves the 50 pH tank out of band.
      - major
-     - Lead inductance and resistance estimated from the drawn lengths and
+     - Wiring inductance and resistance estimated from the drawn lengths and
        placed in series with each branch in every core deck.
      - not built yet: the core is not drawn; listed in signoff/pending.

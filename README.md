@@ -123,8 +123,8 @@ The wake-up sequence is given below for the 40 MHz clock, with `en` raised
 | third | 62.5 ns | ready high |
 
 The bias cell kicks the reference node and closes the beta-helper's
-collector supply on the same edge, so the centre tap charges at about
-3 mA. The varactor gates are biased at 0.7 vb1 through rppd and move with
+collector supply on the same edge, and the helper then charges the centre
+tap. The varactor gates are biased at 0.7 vb1 through rppd and move with
 the tank's DC level, and the band switch's drain and source are taken to a
 fraction of the same bias, so the thin-oxide devices follow vb1 at wake-up
 and never see vdd_dig directly. In power-down the keeper ladder in rhigh
