@@ -9,9 +9,11 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from vco24meas import oscillation, tuning, waves
+from vco24meas import tuning, waves
 
-FINAL_SPAN = 5e-9
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from post_tuning import final_frequency  # noqa: E402
+
 VTUNE = ["0", "0.2", "0.4", "0.6", "0.8", "1.0", "1.2"]
 
 
@@ -20,10 +22,7 @@ def main(folder):
     for band in (0, 1):
         for vtune in VTUNE:
             record = waves.read_wrdata(folder / f"tuning_b{band}_v{vtune}")
-            time = record["time"]
-            tank = record["v(tank_p)"] - record["v(tank_n)"]
-            centres, freqs = oscillation.frequency_windows(time, tank, time[0])
-            frequency = oscillation.final_value(centres, freqs, last=FINAL_SPAN)
+            frequency, _, _ = final_frequency(record)
             bands[band].append(frequency)
             print(f"f_b{band}_v{vtune.replace('.', 'p')}_ghz = {frequency / 1e9:.4f}")
         slopes = np.diff(bands[band]) / 0.2
