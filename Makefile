@@ -51,27 +51,30 @@ pending:
 	@cat signoff/pending
 
 # ---------------------------------------------------------------- design runs, not in CI
-# Review finding R6: the tuning bench and one tt system run at half the
-# pinned step, next to the same runs at the pinned step.
+# The tuning bench and one tt system run at half the pinned step, next to
+# the same runs at the pinned step, to show the step correction of lo_ghz.
 EXTRA := benches/extra.toml
 
-build/halfstep/%.sp: benches/%.sp
+build/halfstep/system.sp: benches/system.sp
+	mkdir -p build/halfstep
+	sed -e 's|\.\./spice/|../../spice/|' -e 's/0\.48p/0.24p/g' $< > $@
+
+build/halfstep/tuning.sp: benches/tuning.sp
 	mkdir -p build/halfstep
 	sed -e 's|\.\./spice/|../../spice/|' -e 's/0\.24p/0.12p/g' $< > $@
 
 halfstep: rtl probes build/halfstep/system.sp build/halfstep/tuning.sp
-	cp benches/startup_noise.inc benches/probes_hbt.inc benches/oscillator.inc build/halfstep/
+	cp benches/startup_noise.inc benches/probes.inc benches/oscillator.inc build/halfstep/
 	$(SIGNOFF) sim $(EXTRA) system --corner tt
 	$(SIGNOFF) sim $(EXTRA) system_half --corner tt
 	$(SIGNOFF) sim $(EXTRA) tuning --corner tt
 	$(SIGNOFF) sim $(EXTRA) tuning_half --corner tt
 
-# Review finding R1: seven points of each band, three corners, both
-# temperature ends.
+# Seven points of each band, three corners, both temperature ends.
 sweep: probes
 	$(SIGNOFF) sim $(EXTRA) sweep
 
-# Review finding R10: start-up from common-mode noise only.
+# Start-up from common-mode noise only.
 cmstart: probes
 	$(SIGNOFF) sim $(EXTRA) cmstart --corner tt
 

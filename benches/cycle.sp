@@ -1,11 +1,13 @@
-vco24 enable, disable and enable again
+vco24 enable, a one-period enable and enable again
 * ----------------------------------------------------------------------------
 * cycle.sp   device voltages through a whole duty cycle
 * ----------------------------------------------------------------------------
-* en rises at 2.6 ns, falls at 52.6 ns, stays low for 300 ns and rises again
-* at 352.6 ns; the run ends 25 ns after the second core enable. Every edge
-* follows a falling clk edge by 0.1 ns. The peak voltages are taken over the
-* whole run, turn-off and turn-on included.
+* en rises at 2.6 ns and falls at 77.6 ns, after ready. It is then high for
+* one clock period, from 102.6 to 127.6 ns, so the core starts at 115 ns and
+* is stopped 12.6 ns later, and rises again at 152.6 ns: the core restarts
+* at 165 ns, the buffer at 190 ns and ready at 215 ns, and the run ends at
+* 225 ns. Every edge follows a falling clk edge by 0.1 ns. The peak voltages
+* are taken over the whole run, turn-off and turn-on included.
 
 .include ../spice/vco24.sp
 .include ../spice/vco24_seq.sp
@@ -27,15 +29,17 @@ rdig   vdig_s vdd_dig 0.5
 
 * ---------------------------------------------------------------- reference current
 iref_ref ref_d 0 200u
-xmref  ref_d ref_d vdd vdd sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xmout  iref  ref_d vdd vdd sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmref  ref_d ref_d vdd vdd sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xmout  iref  ref_d vdd vdd sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
 * ---------------------------------------------------------------- clock and controls
 vclk   clk_s  0 pulse({vdd_dig} 0 2.5n 50p 50p 12.45n 25n)
 rclk   clk_s  clk 50
 vrst   rst_s  0 pwl(0 0 1n 0 1.05n {vdd_dig})
 rrst   rst_s  rst_n 50
-ven    en_s   0 pwl(0 0 2.6n 0 2.65n {vdd_dig} 52.6n {vdd_dig} 52.65n 0 352.6n 0 352.65n {vdd_dig})
+ven    en_s   0 pwl(0 0 2.6n 0 2.65n {vdd_dig} 77.6n {vdd_dig} 77.65n 0
++                     102.6n 0 102.65n {vdd_dig} 127.6n {vdd_dig} 127.65n 0
++                     152.6n 0 152.65n {vdd_dig})
 ren    en_s   en 50
 vband  band_s 0 {band*vdd_dig}
 rband  band_s band 50
@@ -50,16 +54,19 @@ cready ready 0 50f
 * ---------------------------------------------------------------- start-up noise
 .include startup_noise.inc
 xnoise1 xdut.tank_p xdut.tank_n startup_noise_14n
-xnoise2 xdut.tank_p xdut.tank_n startup_noise_364n
+xnoise2 xdut.tank_p xdut.tank_n startup_noise_114n
+xnoise3 xdut.tank_p xdut.tank_n startup_noise_164n
 
-* ---------------------------------------------------------------- device voltages
-.include probes_hbt.inc
-.include probes_mos.inc
-
-* a save command in .control would drop the probes' .save lines
+* ---------------------------------------------------------------- saved nets
+* A save command in .control would drop these .save lines.
+.include probes.inc
 .save v(xdut.tank_p) v(xdut.tank_n)
 .option klu
+
+* The 1.44 ps step samples a 24 GHz crest within 0.6% of the swing.
 .control
-tran 1p 390n 0 1.9p
+set xtrtol=7
+tran 1.44p 225n 0 1.44p
+write cycle.raw
 .endc
 .end

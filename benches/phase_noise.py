@@ -1,25 +1,28 @@
 # ----------------------------------------------------------------------------
-# phase_noise.py   phase-noise estimate at the oscillation operating point
+# phase_noise.py   phase-noise estimates at the oscillation operating point
 # ----------------------------------------------------------------------------
-"""Estimate of L(1 MHz) from .noise, at both bands and both tuning ends.
-ngspice has no periodic noise analysis, and its devices are silent in a
-transient, so the figure is an estimate by equation (1) of "SiGe BiCMOS
-65-GHz BPSK Transmitter and 30 to 122 GHz LC-Varactor VCOs" (section
-"Low-Noise Design Methodology"). For each point:
-  1. a transient gives f0, the averaged core current and V01, the
-     fundamental of Q1's base-emitter voltage;
-  2. the bench reference current is set so that the DC core current equals
-     that average;
-  3. C1 and C2 are the MIM capacitors and Q1's base-emitter capacitances at
-     that operating point;
-  4. <In^2> is the differential-mode Norton noise current of one side at the
-     C1 port near f0, from .noise over .ac, every noise source counted.
-The two sides' noise is not credited: In^2 is one side's, as for a single
-Colpitts half circuit, which reads about 3 dB high for the pair."""
+"""L(1 MHz) of the oscillator, estimated from .noise at the operating point
+whose DC core current equals the oscillating average. ngspice has no
+periodic noise analysis and its devices are silent in a transient, so each
+figure is an estimate and says so. At both bands and both tuning ends:
+
+  pn_dbc       equation (1) of "SiGe BiCMOS 65-GHz BPSK Transmitter and 30 to
+               122 GHz LC-Varactor VCOs" (section "Low-Noise Design
+               Methodology"): In^2 of one side at the C1 port, V01 the tank
+               swing of one side against the centre tap, C1 and C2 from the
+               admittance between the core's nodes at 24 GHz
+  pn_tank_dbc  the noise current across the differential tank over the
+               tank's capacitance C = 1/(w0^2 L) and differential amplitude
+  pn_fm_dbc    low-frequency noise of the varactor gate bias on the
+               steepest tuning slope of the band: the small-signal
+               resonance against vtune finds the steepest point, and two
+               kicked transients 0.2 V apart around it give the slope
+  pn_total_dbc power sum of pn_tank_dbc and pn_fm_dbc
+
+Each printed figure is the worst of the four points."""
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -27,93 +30,79 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from vco24meas import oscillation, phase_noise, waves
+from vco24meas.ngspice import SimulationError, printed, run
 
 HERE = pathlib.Path(__file__).resolve().parent
 POINTS = [(0, 0.0), (0, 1.2), (1, 0.0), (1, 1.2)]
 IREF = 200e-6
-TRAN_STOP = 12e-9
-FINAL_SPAN = 4e-9
-Q1 = ["xq1a", "xq1b", "xq1c"]
-TIMEOUT = 1800
+STEP = 0.24e-12
+TRAN_STOP = 6e-9
+SLOPE_STOP = 3e-9
+SLOPE_SPAN = 0.2
+WINDOW = 1e-9
+FINAL_SPAN = 2e-9
+OFFSET = 1e6
+SWEEP = [round(0.1 * k, 1) for k in range(13)]
+PORTS = ["tank_p", "emit_p", "tank_n", "emit_n"]
 
 
 class BenchError(RuntimeError):
     pass
 
 
-# ---------------------------------------------------------------- ngspice
-
-def simulate(folder, name, text):
-    """Run one deck in folder; return its log, failing on any ngspice error."""
-    (folder / f"{name}.sp").write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                              text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {TIMEOUT} s") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
-                        r"no such vector|Can't evaluate", line)]
-    if done.returncode or bad:
-        raise BenchError(f"{name}: ngspice failed ({done.returncode}): {bad[:2]}")
-    return log
-
-
-def value(log, name):
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", log)
-    if len(found) != 1:
-        raise BenchError(f"'{name}' printed {len(found)} times")
-    return float(found[0])
-
-
 def deck(title, circuit, body, klu=False):
-    lines = [title, circuit, *body]
-    if klu:
-        lines.insert(2, ".option klu")
+    lines = [title, circuit] + ([".option klu"] if klu else []) + list(body)
     return "\n".join(lines) + "\n.end\n"
 
 
-# ---------------------------------------------------------------- operating point
+# ---------------------------------------------------------------- oscillation
 
-def transient(folder, circuit, tag):
-    """f0, V01 and the averaged core current of one side, from a transient."""
+def transient(folder, circuit, tag, stop=TRAN_STOP):
+    """f0, the tank swing of each side, the differential amplitude and the
+    averaged core current, from a kicked transient."""
     body = [
-        f".include {HERE / 'startup_noise.inc'}",
-        "xnoise tank_p tank_n startup_noise_0n",
-        ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-        "save v(tank_p) v(tank_n) v(emit_p) v(emit_n) l.xind.le_p#branch l.xind.le_n#branch",
-        f"tran 0.49p {TRAN_STOP:g} 0 0.49p",
-        "let tail = (l.xind.le_p#branch + l.xind.le_n#branch) / 2",
-        "let tank = v(tank_p) - v(tank_n)",
-        "let port_p = v(tank_p) - v(emit_p)",
-        "let port_n = v(tank_n) - v(emit_n)",
-        f"wrdata tran_{tag} tank port_p port_n tail", ".endc"]
-    simulate(folder, f"tran_{tag}", deck(f"phase noise transient {tag}", circuit, body, klu=True))
-    record = waves.read_wrdata(folder / f"tran_{tag}")
+        "ikick tank_n tank_p pulse(0 30m 50p 2p 2p 8p 1)",
+        ".control", "set num_threads=1",
+        f"tran {STEP:g} {stop:g} 0 {STEP:g}",
+        f"write tran_{tag}.raw v(tank_p) v(tank_n) v(vb1) l.xind.le_p#branch l.xind.le_n#branch",
+        ".endc"]
+    run(folder, f"tran_{tag}", deck(f"phase noise transient {tag}", circuit, body, klu=True))
+    record = waves.read_raw(folder / f"tran_{tag}.raw")
     time = record["time"]
-    centres, freqs = oscillation.frequency_windows(time, record["tank"], time[0])
-    f0 = oscillation.final_value(centres, freqs, last=FINAL_SPAN)
-    start, stop = time[-1] - FINAL_SPAN, time[-1]
-    v01 = np.mean([phase_noise.fundamental_amplitude(time, record[port], f0, start, stop)
-                   for port in ("port_p", "port_n")])
-    final = time >= start
-    current = np.trapezoid(record["tail"][final], time[final]) / (time[final][-1] - time[final][0])
-    return f0, float(v01), float(current)
+    tank = record["v(tank_p)"] - record["v(tank_n)"]
+    centres, freqs = oscillation.frequency_windows(time, tank, time[0], WINDOW)
+    simulated = oscillation.final_value(centres, freqs, last=FINAL_SPAN)
+    stop = time[-1]
+    start = stop - FINAL_SPAN
+
+    def amplitude(signal, first, last):
+        return phase_noise.fundamental_amplitude(time, signal, simulated, first, last)
+
+    def current(first, last):
+        inside = (time >= first) & (time <= last)
+        tail = 0.5 * (record["i(l.xind.le_p)"] + record["i(l.xind.le_n)"])
+        return float(np.trapezoid(tail[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+    v01 = np.mean([amplitude(record[f"v(tank_{side})"] - record["v(vb1)"], start, stop) for side in "pn"])
+    v0 = amplitude(tank, start, stop)
+    middle = stop - WINDOW
+    drift = max(abs(amplitude(tank, middle, stop) / amplitude(tank, start, middle) - 1.0),
+                abs(current(middle, stop) / current(start, middle) - 1.0))
+    return {"f0": phase_noise.trapezoid_frequency(simulated, STEP), "f_simulated": simulated,
+            "v01": float(v01), "v0": float(v0), "current": current(start, stop), "drift": drift}
 
 
 def matched_reference(folder, circuit, tag, current):
     """Bench reference current whose DC core current equals the oscillating average."""
     scales = [0.6, 0.8, 1.0, 1.2, 1.4, 1.7, 2.0]
-    body = [".control"]
+    body = [".control", "set num_threads=1"]
     for index, scale in enumerate(scales):
         body += [f"alterparam iref_set = {IREF * scale:g}", "reset", "op",
                  f"let tail{index} = (l.xind.le_p#branch + l.xind.le_n#branch) / 2",
                  f"print tail{index}"]
     body.append(".endc")
-    log = simulate(folder, f"op_{tag}", deck(f"phase noise bias sweep {tag}", circuit, body))
-    tails = np.array([value(log, f"tail{index}") for index in range(len(scales))])
+    log = run(folder, f"op_{tag}", deck(f"phase noise bias sweep {tag}", circuit, body))
+    tails = np.array([printed(log, f"tail{index}") for index in range(len(scales))])
     if np.any(np.diff(tails) <= 0):
         raise BenchError(f"core current does not rise with the reference: {tails}")
     if not tails[0] <= current <= tails[-1]:
@@ -122,60 +111,102 @@ def matched_reference(folder, circuit, tag, current):
     return IREF * float(np.interp(current, tails, scales))
 
 
-# ---------------------------------------------------------------- noise at the C1 port
+# ---------------------------------------------------------------- small-signal runs
 
-def port_noise(folder, circuit, tag, f0, probes=()):
-    """Per-side Norton noise current density at the C1 port, and the op values probed.
+def port_noise(folder, circuit, tag, f0, port):
+    """Norton noise current density near f0 at one port, and its spread over
+    f0 +- 2%. Port "c1" is one side's C1 port, driven in antiphase with the
+    other so that the common mode drops out; "tank" is the differential tank.
     The circuit must hold the nodes tank_p, emit_p, tank_n and emit_n."""
     frequencies = f"lin 3 {0.98 * f0:.6g} {1.02 * f0:.6g}"
-    body = [
-        "iinj_p emit_p tank_p dc 0 ac 1",
-        "iinj_n emit_n tank_n dc 0 ac 1 180",
-        "edm  port_dm  0       tank_p emit_p 0.5",
-        "edn  port_dmx port_dm tank_n emit_n -0.5",
-        ".control", "op"]
-    body += [f"print {probe}" for probe in probes]
-    body += [f"ac {frequencies}", "let zhalf = mag(v(port_dmx))", "print zhalf",
-             f"noise v(port_dmx) iinj_p {frequencies}", "setplot noise1", "print onoise_spectrum", ".endc"]
-    log = simulate(folder, f"noise_{tag}", deck(f"phase noise at the C1 port {tag}", circuit, body))
-    zhalf = vector(log, "zhalf")
-    onoise = vector(log, "onoise_spectrum")
-    in2 = 2.0 * onoise**2 / zhalf**2
-    if not np.all(np.isfinite(in2)) or np.any(in2 <= 0):
-        raise BenchError(f"noise current at the C1 port is not finite: {in2}")
-    probed = {probe: value(log, probe) for probe in probes}
-    return float(in2[1]), float(in2.max() / in2.min()), probed
+    if port == "c1":
+        body = ["iinj_p emit_p tank_p dc 0 ac 1", "iinj_n emit_n tank_n dc 0 ac 1 180",
+                "edm  port_dm  0       tank_p emit_p 0.5", "edn  port_out port_dm tank_n emit_n -0.5"]
+        source, output, share = "iinj_p", "v(port_out)", 2.0
+    elif port == "tank":
+        body = ["iinj tank_n tank_p dc 0 ac 1", "edm port_out 0 tank_p tank_n 1"]
+        source, output, share = "iinj", "v(port_out)", 1.0
+    else:
+        raise BenchError(f"unknown port {port!r}")
+    body += [".control", "set num_threads=1",
+             f"ac {frequencies}", f"write z{port}_{tag}.raw {output}",
+             f"noise {output} {source} {frequencies}", "setplot noise1",
+             f"write n{port}_{tag}.raw onoise_spectrum", ".endc"]
+    run(folder, f"noise_{port}_{tag}", deck(f"noise at the {port} port {tag}", circuit, body))
+    impedance = np.abs(waves.read_raw(folder / f"z{port}_{tag}.raw")[output])
+    noise = np.real(waves.read_raw(folder / f"n{port}_{tag}.raw")["onoise_spectrum"])
+    # In the antiphase drive each side's share of the output noise is half.
+    in2 = share * noise**2 / impedance**2
+    if in2.size != 3 or not np.all(np.isfinite(in2)) or np.any(in2 <= 0):
+        raise BenchError(f"noise current at the {port} port is not three finite points: {in2}")
+    return float(in2[1]), float(in2.max() / in2.min())
 
 
-def vector(log, name):
-    rows = re.findall(rf"(?m)^\d+\s+\S+\s+(\S+)\s*$", section(log, name))
-    if len(rows) != 3:
-        raise BenchError(f"'{name}' printed {len(rows)} points, expected 3")
-    return np.array([float(row.rstrip(",")) for row in rows])
+def feedback_capacitances(folder, circuit, tag, f0):
+    """C1 and C2 from the short-circuit admittance between the core's nodes.
+
+    A unit current into each of tank_p, emit_p, tank_n and emit_n in turn
+    gives the impedance matrix, whose inverse holds the direct admittance
+    between each pair. C1 is the base-emitter one, device and MIM together;
+    C2 is the emitter-to-emitter one doubled, to the virtual ground. The
+    emitters' few fF to ground are left out, which is well under 1% of C2."""
+    body = [f"iport{k} 0 {node} dc 0 ac 0" for k, node in enumerate(PORTS)]
+    body += [".control", "set num_threads=1"]
+    for k in range(len(PORTS)):
+        body += [f"alter iport{j} acmag = {1 if j == k else 0}" for j in range(len(PORTS))]
+        body += [f"ac lin 1 {f0:.6g} {f0:.6g}",
+                 f"write yport{k}_{tag}.raw " + " ".join(f"v({node})" for node in PORTS)]
+    body.append(".endc")
+    run(folder, f"ports_{tag}", deck(f"core admittance {tag}", circuit, body))
+    impedance = np.empty((4, 4), dtype=complex)
+    for k in range(len(PORTS)):
+        record = waves.read_raw(folder / f"yport{k}_{tag}.raw")
+        impedance[:, k] = [record[f"v({node})"][0] for node in PORTS]
+    admittance = np.linalg.inv(impedance)
+    omega = 2.0 * np.pi * f0
+    c1 = -np.imag(admittance[0, 1]) / omega
+    c1_other = -np.imag(admittance[2, 3]) / omega
+    c2 = -2.0 * np.imag(admittance[1, 3]) / omega
+    if min(c1, c1_other, c2) <= 0:
+        raise BenchError(f"feedback capacitances are not positive: C1 {c1:.3g}, {c1_other:.3g}, C2 {c2:.3g}")
+    return 0.5 * (c1 + c1_other), c2
 
 
-def section(log, name):
-    match = re.search(rf"Index\s+frequency\s+{re.escape(name)}\s*\n-+\n(.*?)(?:\n\s*\n|\Z)", log, re.S)
-    if not match:
-        raise BenchError(f"no printed vector '{name}'")
-    return match.group(1)
+def tuning_shape(folder, circuit, band, near):
+    """Small-signal resonance of the differential tank at each sweep point."""
+    body = ["itank tank_n tank_p dc 0 ac 1", ".control", "set num_threads=1"]
+    for k, vtune in enumerate(SWEEP):
+        body += [f"alter vtn dc = {vtune}", "ac lin 241 16e9 32e9",
+                 f"write sweep{k}_b{band}.raw v(tank_p) v(tank_n)"]
+    body.append(".endc")
+    run(folder, f"sweep_b{band}", deck(f"small-signal tuning of band {band}", circuit, body))
+    found = []
+    for k in range(len(SWEEP)):
+        record = waves.read_raw(folder / f"sweep{k}_b{band}.raw")
+        impedance = record["v(tank_p)"] - record["v(tank_n)"]
+        found.append(phase_noise.resonance(record["frequency"], 1.0 / impedance, near=near))
+    return np.array(found)
 
 
-# ---------------------------------------------------------------- capacitances
+def gate_noise(folder, circuit, band, vtune):
+    """Noise density at the offset of the varactors' mean gate voltage less vtune."""
+    body = ["egate_p gate_half 0       xtune.gate_p 0 0.5",
+            "egate_n gate_mean gate_half xtune.gate_n 0 0.5",
+            "egate   gate_fm   gate_mean vtune        0 -1",
+            ".control", "set num_threads=1", f"alter vtn dc = {vtune}", "alter vtn acmag = 1",
+            f"noise v(gate_fm) vtn lin 1 {OFFSET:g} {OFFSET:g}", "setplot noise1",
+            "let gate_vn = onoise_spectrum", "print gate_vn", ".endc"]
+    log = run(folder, f"gate_b{band}", deck(f"gate-bias noise of band {band}", circuit, body))
+    return printed(log, "gate_vn")
 
-def capacitance_probes():
-    probes = [f"@q.xcore.{device}_p.qnpn13g2[{part}]" for device in Q1 for part in ("cbe", "cbex")]
-    probes += ["@c.xcore.xc1_p.c1[capacitance]", "@c.xcore.xc2.c1[capacitance]"]
-    return probes
 
-
-def c1_c2(probed):
-    """C1: MIM plus Q1's base-emitter capacitance. C2: the differential MIM
-    doubled to the virtual ground, plus the emitter's wire load."""
-    c1 = probed["@c.xcore.xc1_p.c1[capacitance]"]
-    c1 += sum(probed[f"@q.xcore.{device}_p.qnpn13g2[{part}]"] for device in Q1 for part in ("cbe", "cbex"))
-    c2 = 2.0 * probed["@c.xcore.xc2.c1[capacitance]"] + 10e-15
-    return c1, c2
+def inductance(netlist):
+    """Differential loop inductance of the tank: twice ltank of vco24_ind."""
+    text = pathlib.Path(netlist).read_text()
+    found = re.findall(r"(?im)^\s*\.param\s+ltank\s*=\s*([0-9.eE+-]+)p\s*$", text)
+    if len(found) != 1:
+        raise BenchError(f"ltank of vco24_ind found {len(found)} times in {netlist}")
+    return 2.0 * float(found[0]) * 1e-12
 
 
 # ---------------------------------------------------------------- bench
@@ -183,40 +214,78 @@ def c1_c2(probed):
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    circuit_base = "\n".join([f".include {header}", f".include {netlist}",
-                              f".include {HERE / 'oscillator.inc'}"])
-    results = []
+    base = "\n".join([f".include {header}", f".include {netlist}", f".include {HERE / 'oscillator.inc'}"])
+    loop = inductance(netlist)
+
+    def circuit(band, vtune, iref=IREF):
+        return base + f"\n.param band={band} vtune={vtune} iref_set={iref:g}"
+
+    points = {}
     for band, vtune in POINTS:
         tag = f"b{band}_v{str(vtune).replace('.', 'p')}"
-        circuit = circuit_base + f"\n.param band={band} vtune={vtune} iref_set={IREF:g}"
-        f0, v01, current = transient(folder, circuit, tag)
-        iref = matched_reference(folder, circuit, tag, current)
-        circuit = circuit_base + f"\n.param band={band} vtune={vtune} iref_set={iref:g}"
-        in2, spread, probed = port_noise(folder, circuit, tag, f0, capacitance_probes())
-        c1, c2 = c1_c2(probed)
-        pn = phase_noise.colpitts_pn_dbc(in2, v01, c1, c2)
-        results.append((pn, tag, in2, v01, c1, c2))
-        print(f"pn_{tag}_dbc = {pn:.2f}")
-        print(f"f0_{tag}_ghz = {f0 / 1e9:.3f}")
-        print(f"core_ma_{tag} = {current * 1e3:.3f}")
-        print(f"iref_ua_{tag} = {iref * 1e6:.1f}")
-        print(f"in2_{tag}_a2hz = {in2:.4g}")
-        print(f"in2_spread_{tag} = {spread:.3f}")
-        print(f"v01_{tag}_v = {v01:.4f}")
-        print(f"c1_{tag}_ff = {c1 * 1e15:.1f}")
-        print(f"c2_{tag}_ff = {c2 * 1e15:.1f}")
+        run_values = transient(folder, circuit(band, vtune), tag)
+        iref = matched_reference(folder, circuit(band, vtune), tag, run_values["current"])
+        in2, spread = port_noise(folder, circuit(band, vtune, iref), tag, run_values["f_simulated"], "c1")
+        in2_tank, spread_tank = port_noise(folder, circuit(band, vtune, iref), tag,
+                                           run_values["f_simulated"], "tank")
+        c1, c2 = feedback_capacitances(folder, circuit(band, vtune, iref), tag, run_values["f_simulated"])
+        capacitance = phase_noise.tank_capacitance(run_values["f0"], loop)
+        points[(band, vtune)] = dict(run_values, tag=tag, iref=iref, in2=in2, spread=spread,
+                                     in2_tank=in2_tank, spread_tank=spread_tank, c1=c1, c2=c2,
+                                     pn=phase_noise.colpitts_pn_dbc(in2, run_values["v01"], c1, c2, OFFSET),
+                                     pn_tank=phase_noise.tank_pn_dbc(in2_tank, capacitance,
+                                                                     run_values["v0"], OFFSET))
 
-    pn, tag, in2, v01, c1, c2 = max(results)
-    print(f"worst point: {tag}")
-    print(f"in2_a2hz = {in2:.4g}")
-    print(f"v01_v = {v01:.4f}")
-    print(f"c1_ff = {c1 * 1e15:.1f}")
-    print(f"c2_ff = {c2 * 1e15:.1f}")
-    print(f"pn_dbc = {pn:.2f}")
+    fm = {}
+    for band in (0, 1):
+        low, high = points[(band, 0.0)]["f0"], points[(band, 1.2)]["f0"]
+        shape = tuning_shape(folder, circuit(band, 0.0), band, 0.5 * (low + high))
+        _, where = phase_noise.steepest_slope(SWEEP, shape, low, high)
+        where = min(max(where, 0.5 * SLOPE_SPAN), 1.2 - 0.5 * SLOPE_SPAN)
+        ends = [round(where + sign * 0.5 * SLOPE_SPAN, 3) for sign in (-1, 1)]
+        found = [transient(folder, circuit(band, vtune), f"b{band}_slope{k}", SLOPE_STOP)["f0"]
+                 for k, vtune in enumerate(ends)]
+        slope = (found[1] - found[0]) / SLOPE_SPAN
+        vn = gate_noise(folder, circuit(band, 0.0), band, round(where, 3))
+        fm[band] = (phase_noise.fm_pn_dbc(slope, vn, OFFSET), slope, where, vn)
+        print(f"slope_b{band}_ghz_per_v = {slope / 1e9:.3f}")
+        print(f"steepest_vtune_b{band}_v = {where:.2f}")
+        print(f"gate_vn_b{band}_nv = {vn * 1e9:.3f}")
+        print(f"pn_fm_b{band}_dbc = {fm[band][0]:.2f}")
+
+    for (band, vtune), point in points.items():
+        point["pn_total"] = phase_noise.power_sum_dbc(point["pn_tank"], fm[band][0])
+        tag = point["tag"]
+        print(f"f0_{tag}_ghz = {point['f0'] / 1e9:.4f}")
+        print(f"core_ma_{tag} = {point['current'] * 1e3:.3f}")
+        print(f"iref_ua_{tag} = {point['iref'] * 1e6:.1f}")
+        print(f"settle_drift_{tag}_pct = {point['drift'] * 100:.3f}")
+        print(f"in2_{tag}_a2hz = {point['in2']:.4g}")
+        print(f"in2_spread_{tag} = {point['spread']:.3f}")
+        print(f"in2_tank_{tag}_a2hz = {point['in2_tank']:.4g}")
+        print(f"in2_tank_spread_{tag} = {point['spread_tank']:.3f}")
+        print(f"v01_{tag}_v = {point['v01']:.4f}")
+        print(f"v0_{tag}_v = {point['v0']:.4f}")
+        print(f"c1_{tag}_ff = {point['c1'] * 1e15:.1f}")
+        print(f"c2_{tag}_ff = {point['c2'] * 1e15:.1f}")
+        print(f"pn_{tag}_dbc = {point['pn']:.2f}")
+        print(f"pn_tank_{tag}_dbc = {point['pn_tank']:.2f}")
+        print(f"pn_total_{tag}_dbc = {point['pn_total']:.2f}")
+
+    worst = max(points.values(), key=lambda point: point["pn"])
+    print(f"worst point of equation (1): {worst['tag']}")
+    print(f"in2_a2hz = {worst['in2']:.4g}")
+    print(f"v01_v = {worst['v01']:.4f}")
+    print(f"c1_ff = {worst['c1'] * 1e15:.1f}")
+    print(f"c2_ff = {worst['c2'] * 1e15:.1f}")
+    print(f"pn_dbc = {worst['pn']:.2f}")
+    print(f"pn_tank_dbc = {max(point['pn_tank'] for point in points.values()):.2f}")
+    print(f"pn_fm_dbc = {max(value[0] for value in fm.values()):.2f}")
+    print(f"pn_total_dbc = {max(point['pn_total'] for point in points.values()):.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ValueError, KeyError) as error:
+    except (BenchError, SimulationError, ValueError, KeyError, OSError) as error:
         sys.exit(f"phase_noise: {error}")

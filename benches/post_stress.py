@@ -12,22 +12,22 @@ from vco24meas import stress, waves
 HERE = pathlib.Path(__file__).resolve().parent
 
 
-def peaks(log):
-    """Largest npn13G2 Vce, and largest voltage across any thin-oxide MOS pair."""
-    hbt = waves.read_measures(log, "vce_", waves.measure_names(HERE / "probes_hbt.inc"))
-    mos = waves.read_measures(log, "vox_", waves.measure_names(HERE / "probes_mos.inc"))
-    # A pair's low measure is its most negative voltage, so its size is -lo.
-    oxide = {name: [-value if name.endswith("_lo") else value] for name, value in mos.items()}
-    return (stress.peak_voltage({name: [value] for name, value in hbt.items()}),
-            stress.peak_voltage(oxide))
-
-
 def main(folder):
-    (hbt_device, vce), (mos_pair, vox) = peaks(folder / "run.log")
-    print(f"vce_peak_v = {vce:.4f}")
-    print(f"worst npn13G2: {hbt_device}")
-    print(f"vox_peak_v = {vox:.4f}")
-    print(f"worst thin-oxide pair: {mos_pair}")
+    raws = sorted(folder.glob("*.raw"))
+    if not raws:
+        raise ValueError(f"no raw file in {folder}")
+    table = stress.read_probe_table(HERE / "probes.tsv")
+    worst = {}
+    for path in raws:
+        record = waves.read_raw(path)
+        for kind in stress.KINDS:
+            name, value = stress.device_peaks(record, table, kind)
+            if kind not in worst or value > worst[kind][1]:
+                worst[kind] = (f"{name} in {path.stem}", value)
+    print(f"vce_peak_v = {worst['vce'][1]:.4f}")
+    print(f"worst npn13G2: {worst['vce'][0]}")
+    print(f"vox_peak_v = {worst['vox'][1]:.4f}")
+    print(f"worst thin-oxide pair: {worst['vox'][0]}")
 
 
 if __name__ == "__main__":

@@ -18,11 +18,12 @@ VTUNE = ["0", "0.2", "0.4", "0.6", "0.8", "1.0", "1.2"]
 
 
 def main(folder):
+    step = waves.pinned_step(folder / "run.sp")
     bands = {0: [], 1: []}
     for band in (0, 1):
         for vtune in VTUNE:
-            record = waves.read_wrdata(folder / f"tuning_b{band}_v{vtune}")
-            frequency, _, _ = final_frequency(record)
+            record = waves.read_raw(folder / f"tuning_b{band}_v{vtune}.raw")
+            frequency, _ = final_frequency(record, step)
             bands[band].append(frequency)
             print(f"f_b{band}_v{vtune.replace('.', 'p')}_ghz = {frequency / 1e9:.4f}")
         slopes = np.diff(bands[band]) / 0.2

@@ -1,10 +1,12 @@
-vco24 power-down current with the clock running
+vco24 power-down current and device voltage with en low
 * ----------------------------------------------------------------------------
-* powerdown.sp   supply and reference-pin current with en low
+* powerdown.sp   supply and reference-pin current, and supply ramps, with en low
 * ----------------------------------------------------------------------------
-* en stays low while the 40 MHz clock runs. The current is the mean of the
-* vdd, vdd_dig and iref pin currents over the last 100 ns of a 200 ns run
-* that starts from the operating point.
+* en stays low while the 40 MHz clock runs. The first run starts from the
+* operating point, and the current is the mean of the vdd, vdd_dig and iref
+* pin currents over the last 100 ns of 200 ns. The next two ramp both
+* supplies from 0 V in 1 us and in 10 us. The peak device voltages are
+* taken over all three runs.
 
 .include ../spice/vco24.sp
 .include ../spice/vco24_seq.sp
@@ -17,19 +19,20 @@ vco24 power-down current with the clock running
 
 .param vdd=2.5 vdd_dig=1.2
 .param band=0 vtune=0
+.param start_level=1 ramp=1n
 
 * ---------------------------------------------------------------- supplies, pins sensed
-vdd    vdd_s  0 {vdd}
+vdd    vdd_s  0 pwl(0 {start_level*vdd} {ramp} {vdd})
 rdd    vdd_s  vdd 0.5
 vsdd   vdd    vdd_pin 0
-vdig   vdig_s 0 {vdd_dig}
+vdig   vdig_s 0 pwl(0 {start_level*vdd_dig} {ramp} {vdd_dig})
 rdig   vdig_s vdd_dig 0.5
 vsdig  vdd_dig vdig_pin 0
 
 * ---------------------------------------------------------------- reference current
 iref_ref ref_d 0 200u
-xmref  ref_d ref_d vdd vdd sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xmout  iref_m ref_d vdd vdd sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmref  ref_d  ref_d vdd vdd sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xmout  iref_m ref_d vdd vdd sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 vsref  iref_m iref 0
 
 * ---------------------------------------------------------------- clock and controls
@@ -49,15 +52,14 @@ xdut   vdd_pin vdig_pin 0 iref clk rst_n en band vtune lo_p lo_n ready vco24
 rload  lo_p lo_n 100
 cready ready 0 50f
 
-* ---------------------------------------------------------------- device voltages
-.include probes_hbt.inc
-.include probes_mos.inc
-
-
-* a save command in .control would drop the probes' .save lines
+* ---------------------------------------------------------------- saved nets
+* A save command in .control would drop these .save lines.
+.include probes.inc
 .save i(vsdd) i(vsdig) i(vsref) v(iref)
 .option klu
+
 .control
+set xtrtol=7
 tran 10p 200n 0 19p
 * Each sense source carries the pin current into the macro as a positive
 * current.
@@ -69,6 +71,18 @@ let idd_vdd_ua = idd_vdd_a*1e6
 let idd_dig_ua = idd_dig_a*1e6
 let iref_pin_ua = iref_pin_a*1e6
 let idd_ua = idd_vdd_ua + idd_dig_ua + iref_pin_ua
-print idd_vdd_ua idd_dig_ua iref_pin_ua idd_ua
+print idd_vdd_ua idd_dig_ua iref_pin_ua idd_ua iref_pin_v
+write steady.raw
+
+alterparam start_level = 0
+alterparam ramp = 1u
+reset
+tran 1n 1.2u 0 0.97n
+write ramp_1us.raw
+
+alterparam ramp = 10u
+reset
+tran 1n 10.2u 0 4.9n
+write ramp_10us.raw
 .endc
 .end

@@ -25,10 +25,12 @@ vdig   vdig_s 0 {vdd_dig}
 rdig   vdig_s vdd_dig 0.5
 
 * ---------------------------------------------------------------- reference current
-* pmos mirror at vdd, as the chip's reference block would source it
+* pmos mirror at vdd, as the chip's reference block would source it; the
+* long channel keeps it within 0.5% from 0.5 to 1.5 V at the pin
 iref_ref ref_d 0 200u
-xmref  ref_d ref_d vdd vdd sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xmout  iref  ref_d vdd vdd sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmref  ref_d  ref_d vdd vdd sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xmout  iref_s ref_d vdd vdd sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+viref  iref_s iref 0
 
 * ---------------------------------------------------------------- clock and controls
 * 40 MHz, 50 ps edges, 50 ohm sources
@@ -50,35 +52,25 @@ cready ready 0 50f
 
 * ---------------------------------------------------------------- start-up noise
 * Seeded Gaussian current across the tank from 14 to 22 ns, around core
-* enable at 15 ns, sized near the tank's own white noise from .noise at tt
-* (see startup_noise.py).
+* enable at 15 ns, sized from the tank's noise current in .noise at tt
 .include startup_noise.inc
 xnoise xdut.tank_p xdut.tank_n startup_noise_14n
 
-* ---------------------------------------------------------------- device voltages
-.include probes_hbt.inc
-
-* ---------------------------------------------------------------- LO buffer tail headroom
+* ---------------------------------------------------------------- saved nets
+* A save command in .control would drop these .save lines.
+.include probes.inc
+.save v(en) v(xdut.core_en) v(ready) v(xdut.tank_p) v(xdut.tank_n) v(lo_p) v(lo_n)
+.save v(vdd_s) v(vdig_s) i(vdd) i(vdig) i(viref) @q.xdut.xbias.xq_replica.qnpn13g2[ic]
 .save v(xdut.xbuf.tail)
-.meas tran buffer_tail_min_v min v(xdut.xbuf.tail) from=85.5n to=95.5n
-
-* a save command in .control would drop the probes' .save lines
-.save v(en) v(xdut.core_en) v(ready) v(xdut.tank_p) v(xdut.tank_n) v(lo_p) v(lo_n) i(vdd) i(vdig) v(vdd_s) v(vdig_s)
 .option klu
-* The pinned step is 0.24 ps, not 0.25 ps. A step that divides the source
-* edges reaches each edge a hair short of it, and ngspice then stops on a
-* step near 1e-22 s.
+
+* The sequencer's XSPICE model sets trtol to 1, which rejects many steps;
+* xtrtol restores it. The pinned step is 0.48 ps, not a divisor of the
+* source edges: a step that divides them reaches each edge a hair short of
+* it, and ngspice then stops on a step near 1e-22 s.
 .control
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-tran 0.24p 95.5n 0 0.24p
-let en_pin = v(en)
-let core_en = v(xdut.core_en)
-let ready_pin = v(ready)
-let tank = v(xdut.tank_p) - v(xdut.tank_n)
-let lo = v(lo_p) - v(lo_n)
-let supply_w = -v(vdd_s)*i(vdd) - v(vdig_s)*i(vdig)
-wrdata system en_pin core_en ready_pin tank lo supply_w
+set xtrtol=7
+tran 0.48p 95.5n 0 0.48p
+write system.raw
 .endc
 .end

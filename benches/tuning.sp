@@ -3,9 +3,9 @@ vco24 tuning range at both bands and both tuning ends
 * tuning.sp   band edges, overlap and tank phase
 * ----------------------------------------------------------------------------
 * Bias, core, tuning, inductors and the buffer into its 100 ohm load, every
-* block on from the operating point. Each of the four runs starts from
-* seeded noise across the tank and lasts 20 ns. The final frequency is taken
-* over the last 5 ns, after the self-heating transient (near 5 ns).
+* block on from the operating point. Each of the four runs starts from a
+* 30 mA, 8 ps differential kick across the tank and lasts 6 ns; the final
+* frequency is taken over the last 2 ns.
 
 .include ../spice/vco24_core.sp
 .include ../spice/vco24_tune.sp
@@ -18,28 +18,22 @@ vco24 tuning range at both bands and both tuning ends
 
 .include oscillator.inc
 
-* ---------------------------------------------------------------- start-up noise
-* Seeded Gaussian current across the tank for the first 8 ns, sized near
-* the tank's own white noise from .noise at tt (see startup_noise.py).
-.include startup_noise.inc
-xnoise tank_p tank_n startup_noise_0n
+ikick tank_n tank_p pulse(0 30m 50p 2p 2p 8p 1)
 
 .option klu
 * The pinned step is 0.24 ps, not 0.25 ps. A step that divides the source
 * edges reaches each edge a hair short of it, and ngspice then stops on a
 * step near 1e-22 s.
 .control
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
+set num_threads=1
 save v(tank_p) v(tank_n)
 foreach b 0 1
   foreach v 0 1.2
     alterparam band = $b
     alterparam vtune = $v
     reset
-    tran 0.24p 20n 0 0.24p
-    wrdata tuning_b{$b}_v{$v} v(tank_p) v(tank_n)
+    tran 0.24p 6n 0 0.24p
+    write tuning_b{$b}_v{$v}.raw v(tank_p) v(tank_n)
     destroy all
   end
 end

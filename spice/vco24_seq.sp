@@ -16,10 +16,13 @@ xin_band     band_buf     band     vdd_dig vss sg13g2_buf_1
 aadc [clk_buf rst_n_buf en_buf band_buf] [clk_d rst_n_d en_d band_d] seq_adc
 
 * ---------------------------------------------------------------- logic
-* The output delay stands for the clock-to-output time of a kit flop
-* (sg13g2_dfrbp_1 is near 0.2 ns at the typical corner with a light load).
+* The output delay is the clock-to-output time of sg13g2_dfrbp_1 from the
+* kit's Liberty (0.1 ns clock slew, 5 fF load, rise and fall averaged):
+* 0.34 ns slow at 1.08 V, 0.23 ns typical at 1.2 V, 0.16 ns fast at 1.32 V.
+* vdd_dig picks the library, since it is the corner parameter the deck sees.
 * The vvp path must stay lower case, because ngspice lowers sim_args.
-.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vco24_seq.vvp"] delay=200p
+.param seq_clk_to_q = {vdd_dig < 1.14 ? 340e-12 : (vdd_dig > 1.26 ? 160e-12 : 230e-12)}
+.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vco24_seq.vvp"] delay={seq_clk_to_q}
 alogic [clk_d rst_n_d en_d band_d] [bias_en_d core_en_d buf_en_d band_q_d ready_d] seq_logic
 
 * ---------------------------------------------------------------- to analog

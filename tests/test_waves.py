@@ -7,7 +7,13 @@ import os
 import tempfile
 import unittest
 
-from vco24meas.waves import measure_names, read_measures, read_values, read_wrdata
+import shutil
+import subprocess
+
+import numpy as np
+
+from vco24meas.waves import (measure_names, pinned_step, read_measures, read_raw, read_values,
+                             read_wrdata)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "meas")
 
@@ -139,3 +145,96 @@ class MeasuresTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+# ---------------------------------------------------------------- raw files
+
+def raw_bytes(names, rows, flags="real", points=None, variables=None):
+    rows = np.asarray(rows)
+    if flags == "complex":
+        rows = np.stack([rows.real, rows.imag], axis=-1) if np.iscomplexobj(rows) else rows
+    listing = "".join(f"\t{index}\t{name}\tvoltage\n" for index, name in enumerate(names))
+    header = (f"Title: case\nPlotname: Transient Analysis\nFlags: {flags}\n"
+              f"No. Variables: {variables if variables is not None else len(names)}\n"
+              f"No. Points: {points if points is not None else len(rows)}\n"
+              f"Variables:\n{listing}Binary:\n")
+    return header.encode("ascii") + np.asarray(rows, dtype="<f8").tobytes()
+
+
+class ReadRaw(TextFiles):
+
+    def write_bytes(self, blob):
+        path = os.path.join(self.folder.name, "case.raw")
+        with open(path, "wb") as handle:
+            handle.write(blob)
+        return path
+
+    @unittest.skipIf(shutil.which("ngspice") is None, "ngspice is not installed")
+    def test_ngspice_sample(self):
+        deck = os.path.join(CASES, "raw_sample.sp")
+        shutil.copy(deck, self.folder.name)
+        subprocess.run(["ngspice", "-b", "raw_sample.sp"], cwd=self.folder.name,
+                       capture_output=True, check=True, timeout=60)
+        data = read_raw(os.path.join(self.folder.name, "raw_sample.raw"))
+        self.assertEqual(list(data), ["time", "v(in)", "v(out)"])
+        self.assertAlmostEqual(data["time"][-1], 2e-9, delta=1e-15)
+
+        # 1 GHz sine of 1 V about 0.5 V, and an RC pole at 1.59 GHz
+        self.assertAlmostEqual(data["v(in)"].max(), 1.5, delta=0.002)
+        self.assertAlmostEqual(data["v(in)"].min(), -0.5, delta=0.002)
+        late = data["time"] > 1e-9
+        swing = np.ptp(data["v(out)"][late]) / 2
+        self.assertAlmostEqual(swing, 1 / math.sqrt(1 + (1 / 1.5915) ** 2), delta=0.02)
+
+    def test_small_file(self):
+        data = read_raw(self.write_bytes(raw_bytes(["time", "V(A)"], [[0, 1.0], [1e-12, -2.5]])))
+        self.assertEqual(list(data["v(a)"]), [1.0, -2.5])
+
+    def test_bad_files_fail(self):
+        good = [[0, 1.0], [1e-12, 2.0], [2e-12, 3.0]]
+        cases = {
+            "not raw":       b"time a\n0 1\n",
+            "unknown flags": raw_bytes(["time", "a"], good, flags="padded"),
+            "complex short": raw_bytes(["frequency", "a"], good, flags="complex"),
+            "short body":    raw_bytes(["time", "a"], good)[:-4],
+            "count":         raw_bytes(["time", "a"], good, variables=3),
+            "points":        raw_bytes(["time", "a"], good, points=4),
+            "repeated name": raw_bytes(["time", "a", "a"], [row + [0.0] for row in good]),
+            "nan":           raw_bytes(["time", "a"], [[0, 1.0], [1e-12, float("nan")]]),
+            "falling scale": raw_bytes(["time", "a"], [[0, 1.0], [2e-12, 2.0], [1e-12, 3.0]]),
+            "one point":     raw_bytes(["time", "a"], [[0, 1.0]]),
+        }
+        for label, blob in cases.items():
+            with self.subTest(label):
+                with self.assertRaises(ValueError):
+                    read_raw(self.write_bytes(blob))
+
+    def test_complex_file(self):
+        rows = np.array([[1e9, 1 + 2j], [2e9, -3 - 0.5j]])
+        data = read_raw(self.write_bytes(raw_bytes(["frequency", "v(out)"], rows, flags="complex")))
+        self.assertEqual(list(data["frequency"]), [1e9, 2e9])
+        self.assertEqual(list(data["v(out)"]), [1 + 2j, -3 - 0.5j])
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(ValueError):
+            read_raw(os.path.join(self.folder.name, "absent.raw"))
+
+
+# ---------------------------------------------------------------- decks
+
+class PinnedStep(TextFiles):
+
+    def test_steps(self):
+        deck = "title\n.control\ntran 0.24p 6n 0 0.24p\ntran 0.24p 2n 0 0.24p ; again\n.endc\n"
+        self.assertAlmostEqual(pinned_step(self.write(deck)), 0.24e-12, delta=1e-20)
+        self.assertAlmostEqual(pinned_step(self.write("t\n.tran 10p 200n 0 4.8e-13\n")), 0.48e-12,
+                               delta=1e-20)
+
+    def test_bad_decks_fail(self):
+        for label, deck in {"no tran":     "t\nop\n",
+                            "no max step": "t\ntran 0.24p 6n\n",
+                            "two steps":   "t\ntran 1p 6n 0 0.24p\ntran 1p 6n 0 0.48p\n",
+                            "garbled":     "t\ntran 1p 6n 0 0.24q\n"}.items():
+            with self.subTest(label):
+                with self.assertRaises(ValueError):
+                    pinned_step(self.write(deck))

@@ -113,3 +113,83 @@ def measure_names(path):
     if not names:
         raise ValueError(f"{path} holds no .meas line")
     return names
+
+
+# ---------------------------------------------------------------- decks
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def pinned_step(path):
+    """The maximum step that every tran line of a deck pins, in seconds."""
+    steps = set()
+    for line in _text(path).splitlines():
+        words = line.split(";")[0].split()
+        if not words or words[0].lower() not in ("tran", ".tran"):
+            continue
+        if len(words) != 5:
+            raise ValueError(f"{path}: tran line without a pinned maximum step: {line.strip()!r}")
+        match = re.fullmatch(rf"({NUMBER})([fpnum]?)s?", words[4].lower())
+        if match is None:
+            raise ValueError(f"{path}: cannot read the maximum step {words[4]!r}")
+        steps.add(float(match.group(1)) * SUFFIX[match.group(2)])
+    if len(steps) != 1:
+        raise ValueError(f"{path}: {len(steps)} distinct pinned steps {sorted(steps)}")
+    return steps.pop()
+
+
+# ---------------------------------------------------------------- raw files
+
+def read_raw(path):
+    """Read a binary ngspice raw file (write after an analysis) into named arrays.
+
+    A real plot gives float arrays. A complex plot (.ac, .noise) gives
+    complex arrays, with its scale taken as the real frequency."""
+    try:
+        with open(path, "rb") as handle:
+            blob = handle.read()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path} is not a binary raw file")
+    try:
+        header = blob[:marker].decode("ascii")
+    except UnicodeDecodeError:
+        raise ValueError(f"{path} has a garbled header") from None
+
+    fields = dict(re.findall(r"(?m)^([A-Za-z. ]+):\s*(.*)$", header))
+    flags = fields.get("Flags", "").split()
+    if "complex" in flags:
+        width = 2
+    elif "real" in flags:
+        width = 1
+    else:
+        raise ValueError(f"{path} has unknown flags {fields.get('Flags')!r}")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path} lacks its variable or point count") from None
+    listing = header.split("Variables:", 2)[-1]
+    names = [line.split()[1] for line in listing.strip().splitlines() if len(line.split()) >= 3]
+    if len(names) != count:
+        raise ValueError(f"{path} lists {len(names)} variables, header says {count}")
+    if len(set(names)) != count:
+        raise ValueError(f"{path} repeats a variable name")
+
+    body = blob[marker + len(b"Binary:\n"):]
+    size = 8 * width * count * points
+    if len(body) != size or points < (2 if width == 1 else 1):
+        raise ValueError(f"{path} holds {len(body)} bytes, {size} expected "
+                         f"for {points} points of {count} variables")
+    data = np.frombuffer(body, dtype="<f8").reshape(points, count, width)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} holds a NaN or infinite value")
+    values = data[..., 0] if width == 1 else data[..., 0] + 1j * data[..., 1]
+    scale = data[:, 0, 0]
+    if np.any(np.diff(scale) <= 0.0):
+        raise ValueError(f"{path} scale '{names[0]}' does not increase")
+    arrays = {name.lower(): values[:, column].copy() for column, name in enumerate(names)}
+    arrays[names[0].lower()] = scale.copy()
+    return arrays
