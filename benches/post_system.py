@@ -15,7 +15,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 FINAL_SPAN = 10e-9
 FREQUENCY_TOLERANCE = 5e6
 AMPLITUDE_TOLERANCE_DB = 1.0
-REPLICA = "@q.xdut.xbias.xq_replica.qnpn13g2[ic]"
+REPLICA = "i(@q.xdut.xbias.xq_replica.qnpn13g2[ic])"
 
 
 def rising_edge(time, signal, level, name):
