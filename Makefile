@@ -10,7 +10,7 @@ SIGNOFF ?= signoff
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all rtl probes venv system test unit signoff pending halfstep sweep cmstart clean
+.PHONY: all rtl probes venv system test unit signoff pending halfstep sweep crossings cmstart clean
 
 # ---------------------------------------------------------------- build
 all: rtl probes system
@@ -73,6 +73,16 @@ halfstep: rtl probes build/halfstep/system.sp build/halfstep/tuning.sp
 # Seven points of each band, three corners, both temperature ends.
 sweep: probes
 	$(SIGNOFF) sim $(EXTRA) sweep
+
+# Each block's shortest bench at the corner crossings beyond the signed
+# corners: slow and cold at 2.625 V, fast and hot at 2.375 V, and the
+# passives against the transistors.
+CROSSINGS := benches/crossings.toml
+
+crossings: rtl probes
+	for bench in bias branches tuning powerdown system; do \
+	  $(SIGNOFF) sim $(CROSSINGS) $$bench || exit 1; \
+	done
 
 # Start-up from common-mode noise only.
 cmstart: probes

@@ -19,15 +19,15 @@ ren    en_s    enable 50
 * ---------------------------------------------------------------- reference current
 * pmos mirror at vdd, as the chip's reference block would source it
 iref_ref ref_d 0 {iref_set}
-xmref  ref_d ref_d vdd vdd sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xmout  iref  ref_d vdd vdd sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmref  ref_d ref_d vdd vdd sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xmout  iref  ref_d vdd vdd sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
 * ---------------------------------------------------------------- blocks and LO load
-xbias  vdd vdd_dig 0 iref enable enable vb1 vb2 vbp casc_p casc_n vco24_bias
+xbias  vdd 0 iref enable vb1 vb2 casc_p casc_n vco24_bias
 xcore  vdd 0 tank_p tank_n emit_p emit_n tail_p tail_n vb2 casc_p casc_n out_p out_n vco24_core
 xind   tank_p tank_n vb1 emit_p emit_n tail_p tail_n vco24_ind
 xtune  tank_p tank_n vtune vb1 band_q vdd_dig 0 vco24_tune
-xbuf   vdd 0 out_p out_n vbp enable lo_p lo_n vco24_buffer
+xbuf   vdd 0 out_p out_n enable enable lo_p lo_n vco24_buffer
 
 rload  lo_p lo_n 100
 
@@ -35,4 +35,4 @@ rload  lo_p lo_n 100
 * From a cold start with the band switch on, the operating point failed at
 * 85 C (gmin and source stepping both gave up on the replica). A nodeset near
 * the running bias is released before the final solution.
-.nodeset v(vb1)=1.1 v(vb2)=2.08 v(xbias.ref)=1.9 v(vbp)=1.9
+.nodeset v(vb1)=1.1 v(vb2)=2.08

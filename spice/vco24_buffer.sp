@@ -2,129 +2,81 @@
 * vco24_buffer.sp   LO output buffer into the 100 ohm load
 * ----------------------------------------------------------------------------
 
-.subckt vco24_buffer vdd vss in_p in_n vbp buf_en lo_p lo_n
-
-* ---------------------------------------------------------------- enable level shift
-* buf_en gives only 1.08 V of gate drive at ss_cold, so every switch below is
-* driven from vdd through this resistor-loaded shifter. It draws current only
-* while buf_en is high.
-xmshift   enable_b     buf_en       vss          vss          sg13_hv_nmos  w=20u    l=0.45u  ng=2
-+         as=6.8p    ad=3.8p    ps=41.4u   pd=20.8u                                             ; 60 mV on enable_b at ss_cold
-xrshift   vdd          enable_b     vss                       rhigh         w=0.5u   l=3u       ; 10 kohm, 0.25 mA while on
-
-xmenp     enable       enable_b     vdd          vdd          sg13_hv_pmos  w=2u     l=0.4u   ng=1
-+         as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
-xmenn     enable       enable_b     vss          vss          sg13_hv_nmos  w=4u     l=0.45u  ng=1
-+         as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u
-
-xmfop     follow_on    enable_b     vdd          vdd          sg13_hv_pmos  w=1u     l=0.4u   ng=1
-+         as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
-xmfon     follow_on    enable_b     vss          vss          sg13_hv_nmos  w=1u     l=0.45u  ng=1
-+         as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
-
-* ---------------------------------------------------------------- tail delay
-* The followers switch on first. Their emitters drop about 0.9 V and kick the
-* pair bases down through the coupling caps, and a tail that conducted before
-* the bases recovered would put more than 1.5 V across the pair. The tail
-* therefore waits about 5 ns for the ramp, and is released at once when
-* enable falls.
-xmrampp   ramp         enable       vdd          vdd          sg13_hv_pmos  w=4u     l=0.4u   ng=1
-+         as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u                                             ; fast reset
-xmrampn   ramp_sink    enable       vss          vss          sg13_hv_nmos  w=1u     l=0.45u  ng=1
-+         as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
-xrramp    ramp         ramp_sink    vss                       rppd          w=0.5u   l=48u      ; 25 kohm
-xcramp    ramp         vss                                    cap_cmim      w=10u    l=10u      ; 150 fF
-
-xmdelp    delayed      ramp         vdd          vdd          sg13_hv_pmos  w=1u     l=0.4u   ng=1
-+         as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
-xmdeln    delayed      ramp         vss          vss          sg13_hv_nmos  w=1u     l=0.45u  ng=1
-+         as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
-
-* tail_on_b = not (enable and delayed)
-xmtbpa    tail_on_b    delayed      vdd          vdd          sg13_hv_pmos  w=2u     l=0.4u   ng=1
-+         as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
-xmtbpb    tail_on_b    enable       vdd          vdd          sg13_hv_pmos  w=6u     l=0.4u   ng=1
-+         as=2.04p   ad=2.04p   ps=12.7u   pd=12.7u                                             ; turn-off path
-xmtbna    tail_on_b    delayed      tail_stack   vss          sg13_hv_nmos  w=4u     l=0.45u  ng=1
-+         as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u
-xmtbnb    tail_stack   enable       vss          vss          sg13_hv_nmos  w=4u     l=0.45u  ng=1
-+         as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u
-
-xmtonp    tail_on      tail_on_b    vdd          vdd          sg13_hv_pmos  w=6u     l=0.4u   ng=1
-+         as=2.04p   ad=2.04p   ps=12.7u   pd=12.7u
-xmtonn    tail_on      tail_on_b    vss          vss          sg13_hv_nmos  w=16u    l=0.45u  ng=2
-+         as=5.44p   ad=3.04p   ps=33.4u   pd=16.8u                                             ; tail gate off in under 0.2 ns
-
-* precharge_b = not (enable and tail_on_b): low only between follower and tail turn-on
-xmprpa    precharge_b  enable       vdd          vdd          sg13_hv_pmos  w=1u     l=0.4u   ng=1
-+         as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
-xmprpb    precharge_b  tail_on_b    vdd          vdd          sg13_hv_pmos  w=1u     l=0.4u   ng=1
-+         as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
-xmprna    precharge_b  enable       charge_stack vss          sg13_hv_nmos  w=2u     l=0.45u  ng=1
-+         as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
-xmprnb    charge_stack tail_on_b    vss          vss          sg13_hv_nmos  w=2u     l=0.45u  ng=1
-+         as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
+.subckt vco24_buffer vdd vss in_p in_n core_en buf_en lo_p lo_n
 
 * ---------------------------------------------------------------- followers
-xqfp      vdd          in_p         follower_p   vss          npn13G2       Nx=2                ; 1.25 mA per emitter, fT over 300 GHz
-xqfn      vdd          in_n         follower_n   vss          npn13G2       Nx=2
-xrsinkp   follower_p   sink_p       vss                       rppd          w=5u     l=8.6u     ; 460 ohm plus 130 ohm switch, 2.5 mA at tt
-xrsinkn   follower_n   sink_n       vss                       rppd          w=5u     l=8.6u
-xmsinkp   sink_p       follow_on    vss          vss          sg13_hv_nmos  w=15u    l=0.45u  ng=2
-+         as=5.1p    ad=2.85p   ps=31.4u   pd=15.8u
-xmsinkn   sink_n       follow_on    vss          vss          sg13_hv_nmos  w=15u    l=0.45u  ng=2
-+         as=5.1p    ad=2.85p   ps=31.4u   pd=15.8u
+* On with core_en. The shared collector resistor drops about 0.2 V, which
+* keeps the followers under 1.45 V through the core's start-up overshoot
+* at ss_cold and 2.625 V. The signal current cancels in it.
+xrcol     vdd          follower_c   vss                       rppd          w=10u    l=1.27u    ; 40 ohm
+xqfp      follower_c   in_p         follower_p   vss          npn13G2       Nx=2                ; input load as before
+xqfn      follower_c   in_n         follower_n   vss          npn13G2       Nx=2
+xrsinkp   follower_p   sink         vss                       rppd          w=5u     l=10.13u   ; 540 ohm, 2.7 mA at tt
+xrsinkn   follower_n   sink         vss                       rppd          w=5u     l=10.13u
+xmsink    sink         core_en      vss          vss          sg13_hv_nmos  w=800u   l=0.45u  ng=80
++         as=155p    ad=152p    ps=851u    pd=830.4u                                            ; 10 ohm at ss_cold, carries the dump too
 
-* ---------------------------------------------------------------- coupling and pair bias
-* Bottom plates face the followers, which drive them.
-xccp      base_p       follower_p                             cap_cmim      w=22u    l=22u      ; 730 fF, 0.8 dB coupling loss
-xccn      base_n       follower_n                             cap_cmim      w=22u    l=22u
+* ---------------------------------------------------------------- supply-current dump
+* Until buf_en the pair's current is drawn here instead, so the supply
+* current steps by under 1 mA at pair turn-on. A 12 mA step through the
+* supply impedance pulls the tank by up to 4 MHz through the bias cell.
+* dump_gate is buf_en inverted at vdd level, and xmsink blocks the dump
+* while core_en is low.
+xrnot     vdd          dump_gate    vss                       rhigh         w=0.5u   l=17.7u    ; 58 kohm, 45 uA while running
+xminv     dump_gate    buf_en       vss          vss          sg13_hv_nmos  w=40u    l=0.45u  ng=4
++         as=10.6p   ad=7.6p    ps=62.12u  pd=41.52u                                            ; off as fast as the tail turns on
+xrdump    vdd          dump         vss                       rppd          w=10u    l=5.89u    ; 160 ohm, matches the pair's current
+xmdump    dump         dump_gate    sink         vss          sg13_hv_nmos  w=48u    l=0.45u  ng=4
++         as=12.72p  ad=9.12p   ps=74.12u  pd=49.52u                                            ; small gate, so it turns off fast
 
-* vbp must sit one Vbe above a pair emitter of vdd - 1.5 V (about vdd - 0.6 V).
-* A lower vbp raises the pair's Vce while its current ramps. The 4 kohm feeds
-* slow the bases when vbp falls at power-down, so the tail is off before the
-* pair emitter can drop.
-xrbiasp   vbp          base_p       vss                       rppd          w=1u     l=15u      ; 4 kohm
-xrbiasn   vbp          base_n       vss                       rppd          w=1u     l=15u
-xmprep    base_p       precharge_b  vbp          vdd          sg13_hv_pmos  w=20u    l=0.4u   ng=2
-+         as=6.8p    ad=3.8p    ps=41.4u   pd=20.8u                                             ; restores the bases after the follower kick
-xmpren    base_n       precharge_b  vbp          vdd          sg13_hv_pmos  w=20u    l=0.4u   ng=2
-+         as=6.8p    ad=3.8p    ps=41.4u   pd=20.8u
+* ---------------------------------------------------------------- coupling
+xccp      base_p       follower_p                             cap_cmim      w=16u    l=16u      ; 0.4 pF
+xccn      base_n       follower_n                             cap_cmim      w=16u    l=16u
+
+* ---------------------------------------------------------------- pair base bias
+* The replica diode's emitter hangs on a divider node near 0.51 vdd, so
+* the pair emitter sits 0.53 vdd under vdd (1.25 to 1.38 V over the supply
+* range) whatever Vbe does. ss_cold and ff_hot differ by under 20 mV. The
+* replica runs at a tenth of the pair's current density, and the divider
+* ratio takes up the difference. In power-down vbp and the bases go to vdd.
+xrfeed    vdd          vbp          vss                       rppd          w=1u     l=15.98u   ; 4.2 kohm, 0.1 mA replica
+xqrep     vbp          vbp          fix          vss          npn13G2       Nx=1
+xrtop     vdd          fix          vss                       rppd          w=1u     l=10.06u   ; 2.67 kohm
+xrbot     fix          fix_switch   vss                       rppd          w=1u     l=8.74u    ; 2.33 kohm
+xmfix     fix_switch   core_en      vss          vss          sg13_hv_nmos  w=200u   l=0.45u  ng=20
++         as=41p     ad=38p     ps=228.2u  pd=207.6u                                            ; under 2% of xrbot at ss_cold
+xcbp      vbp          vdd                                    cap_cmim      w=18.2u  l=18.2u    ; 0.5 pF, vbp follows vdd
+xrbiasp   vbp          base_p       vss                       rppd          w=1u     l=7.47u    ; 2 kohm, 1 ns with the coupling cap
+xrbiasn   vbp          base_n       vss                       rppd          w=1u     l=7.47u
 
 * ---------------------------------------------------------------- pair and loads
-xqpp      lo_n         base_p       tail         vss          npn13G2       Nx=6                ; 1.7 mA per emitter at the crest
+xqpp      lo_n         base_p       tail         vss          npn13G2       Nx=6                ; 0.9 mA per emitter at tt
 xqpn      lo_p         base_n       tail         vss          npn13G2       Nx=6
-xrloadp   vdd          lo_p         vss                       rppd          w=8u     l=3.6u     ; 126 ohm
-xrloadn   vdd          lo_n         vss                       rppd          w=8u     l=3.6u
+xrloadp   vdd          lo_p         vss                       rppd          w=8u     l=3.58u    ; 125 ohm
+xrloadn   vdd          lo_n         vss                       rppd          w=8u     l=3.58u
 
 * ---------------------------------------------------------------- tail
-xrtail    tail         tail_switch  vss                       rppd          w=20u    l=6.42u    ; 87 ohm, 10 mA at tt
-xmtail    tail_switch  tail_on      vss          vss          sg13_hv_nmos  w=120u   l=0.45u  ng=12
-+         as=25.8p   ad=22.8p   ps=145u    pd=125u                                              ; about 15 ohm
-
-* With the tail off the pair emitter would float at a level set by leakage,
-* 1.23 V at ff_hot, which leaves 1.39 V across the pair at 2.625 V. The clamp
-* ties it to vbp instead (1.125 V across the pair in power-down) and carries
-* no current once settled.
-xrclamp   tail         clamp        vss                       rppd          w=2u     l=3.5u     ; limits vbp current at turn-on
-xmclamp   clamp        tail_on      vbp          vdd          sg13_hv_pmos  w=10u    l=0.4u   ng=2
-+         as=3.4p    ad=1.9p    ps=21.4u   pd=10.8u
+xrtail    tail         tail_switch  vss                       rppd          w=20u    l=7.73u    ; 104 ohm, 10.6 mA at tt
+xmtail    tail_switch  buf_en       vss          vss          sg13_hv_nmos  w=800u   l=0.45u  ng=80
++         as=155p    ad=152p    ps=851u    pd=830.4u                                            ; 10 ohm at ss_cold
 
 * ---------------------------------------------------------------- wire loads
-* Estimated routing capacitance in the kit's parasitic element. The followers'
-* share includes the coupling caps' bottom plates.
 xwinp     in_p         vss                                    cparasitic    c=10f
 xwinn     in_n         vss                                    cparasitic    c=10f
+xwfolc    follower_c   vss                                    cparasitic    c=5f
 xwfolp    follower_p   vss                                    cparasitic    c=15f
 xwfoln    follower_n   vss                                    cparasitic    c=15f
+xwsink    sink         vss                                    cparasitic    c=10f
+xwdump    dump         vss                                    cparasitic    c=3f
+xwdumpg   dump_gate    vss                                    cparasitic    c=5f
 xwbasep   base_p       vss                                    cparasitic    c=5f
 xwbasen   base_n       vss                                    cparasitic    c=5f
+xwvbp     vbp          vss                                    cparasitic    c=10f
+xwfix     fix          vss                                    cparasitic    c=3f
+xwfixsw   fix_switch   vss                                    cparasitic    c=3f
 xwtail    tail         vss                                    cparasitic    c=10f
+xwtailsw  tail_switch  vss                                    cparasitic    c=10f
 xwlop     lo_p         vss                                    cparasitic    c=15f
 xwlon     lo_n         vss                                    cparasitic    c=15f
-xwtailon  tail_on      vss                                    cparasitic    c=15f
-xwfolon   follow_on    vss                                    cparasitic    c=10f
-xwenb     enable_b     vss                                    cparasitic    c=3f
 
 .ends vco24_buffer
-

@@ -32,10 +32,12 @@ adac [bias_en_d core_en_d buf_en_d band_q_d ready_d]
 + [bias_en_a core_en_a buf_en_a band_q_a ready_a] seq_dac
 
 * ---------------------------------------------------------------- drivers
-* buf_4 on the enables, which see up to 0.3 pF of sg13_hv_nmos gate
-xout_bias_en bias_en      bias_en_a  vdd_dig vss sg13g2_buf_4
-xout_core_en core_en      core_en_a  vdd_dig vss sg13g2_buf_4
-xout_buf_en  buf_en       buf_en_a   vdd_dig vss sg13g2_buf_4
+* core_en and buf_en each switch about 2.3 pF of sg13_hv_nmos gate in the
+* buffer, so they get buf_16 for edges under 1 ns at 1.08 V; bias_en sees
+* under 0.5 pF.
+xout_bias_en bias_en      bias_en_a  vdd_dig vss sg13g2_buf_8
+xout_core_en core_en      core_en_a  vdd_dig vss sg13g2_buf_16
+xout_buf_en  buf_en       buf_en_a   vdd_dig vss sg13g2_buf_16
 xout_band_q  band_q       band_q_a   vdd_dig vss sg13g2_buf_2
 xout_ready   ready        ready_a    vdd_dig vss sg13g2_buf_2
 
