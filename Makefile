@@ -5,21 +5,44 @@
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/vco24.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+KIT     := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all rtl probes venv system test unit signoff pending halfstep sweep crossings cmstart clean
+.PHONY: all rtl layout pictures probes venv system test unit signoff pending halfstep sweep crossings cmstart clean
 
 # ---------------------------------------------------------------- build
-all: rtl probes system
+all: rtl layout probes system
 
 rtl: build/rtl/vco24_seq.vvp
 
 build/rtl/vco24_seq.vvp: rtl/vco24_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# ---------------------------------------------------------------- layout
+# The drawn blocks' GDS, their wiring includes and pictures come from the
+# scripts in layout/. Magic reads its script from a file, and stdin is
+# closed so that an error ends it rather than leaving it at its prompt.
+layout: build/layout/vco24_core.gds
+
+build/layout/vco24_core.gds: layout/vco24_core.tcl layout/npn13g2_nx8.py layout/extblock.py layout/wiring.py
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && KLAYOUT_PATH=$(KIT)/klayout klayout -zz -r ../../layout/npn13g2_nx8.py
+	cd build/layout && magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc \
+	  ../../layout/vco24_core.tcl < /dev/null > magic.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py $@
+	python3 layout/wiring.py build/layout/wiring.tsv spice/vco24_core_wiring.inc
+	git diff --exit-code spice/vco24_core_wiring.inc
+
+# The committed pictures of the drawn blocks.
+pictures: layout
+	$(PYTHON_EXE) layout/snapshot.py build/layout/vco24_core.gds doc/layout_core.png 900
 
 venv: $(PYTHON)
 
@@ -38,13 +61,15 @@ system: rtl probes
 	$(SIGNOFF) sim $(CONFIG) system --corner tt
 
 # ---------------------------------------------------------------- tests
-test: rtl probes unit signoff pending
+test: rtl layout probes unit signoff pending
 
 unit: $(PYTHON)
 	$(PYTHON) -m unittest discover -s tests -t .
 
-signoff: rtl probes
-	$(SIGNOFF) run $(CONFIG)
+# Every configuration runs, and a failure of one fails the target after the
+# others have run.
+signoff: rtl layout probes
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "---- signoff/pending"
@@ -84,9 +109,18 @@ crossings: rtl probes
 	  $(SIGNOFF) sim $(CROSSINGS) $$bench || exit 1; \
 	done
 
+# The block design runs behind the design notes: every bench of
+# benches/design/BLOCK.toml at every corner it names, for BLOCK in bias,
+# buffer and tune (make design-bias, ...).
+design-%: rtl probes
+	for bench in $$(awk '/^\[\[bench\]\]/ {getline; gsub(/[" ]/, ""); sub(/^name=/, ""); print}' \
+	                benches/design/$*.toml); do \
+	  $(SIGNOFF) sim benches/design/$*.toml $$bench || exit 1; \
+	done
+
 # Start-up from common-mode noise only.
 cmstart: probes
 	$(SIGNOFF) sim $(EXTRA) cmstart --corner tt
 
 clean:
-	rm -rf build/rtl build/signoff build/halfstep
+	rm -rf build/rtl build/layout build/signoff build/halfstep

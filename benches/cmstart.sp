@@ -9,6 +9,7 @@ vco24 start-up from common-mode noise only
 * Colpitts feedback, so whatever oscillation builds up is differential.
 
 .include ../spice/vco24_core.sp
+.include ../spice/vco24_core_wiring.inc
 .include ../spice/vco24_tune.sp
 .include ../spice/vco24_ind.sp
 .include ../spice/vco24_bias.sp

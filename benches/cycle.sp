@@ -13,6 +13,7 @@ vco24 enable, a one-period enable and enable again
 .include ../spice/vco24_seq.sp
 .include ../spice/vco24_bias.sp
 .include ../spice/vco24_core.sp
+.include ../spice/vco24_core_wiring.inc
 .include ../spice/vco24_ind.sp
 .include ../spice/vco24_tune.sp
 .include ../spice/vco24_buffer.sp
@@ -33,13 +34,16 @@ xmref  ref_d ref_d vdd vdd sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u p
 xmout  iref  ref_d vdd vdd sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
 * ---------------------------------------------------------------- clock and controls
-vclk   clk_s  0 pulse({vdd_dig} 0 2.5n 50p 50p 12.45n 25n)
+* The clock and controls have tanh edges, which set no breakpoints. With
+* the step pinned, the time grid reached a source's corner 5e-23 to 5e-21 s
+* short of it, and ngspice stopped there on a step of 6e-25 s.
+bclk   clk_s  0 v = {vdd_dig/2} * (1 - tanh(175 * sin(6.2831853 * 40e6 * (time - 2.5n))))
 rclk   clk_s  clk 50
-vrst   rst_s  0 pwl(0 0 1n 0 1.05n {vdd_dig})
+brst   rst_s  0 v = {vdd_dig} * step(1.025n)
 rrst   rst_s  rst_n 50
-ven    en_s   0 pwl(0 0 2.6n 0 2.65n {vdd_dig} 77.6n {vdd_dig} 77.65n 0
-+                     102.6n 0 102.65n {vdd_dig} 127.6n {vdd_dig} 127.65n 0
-+                     152.6n 0 152.65n {vdd_dig})
+ben    en_s   0 v = {vdd_dig} * (step(2.625n) - step(77.625n) + step(102.625n)
++                               - step(127.625n) + step(152.625n))
+.func step(t0) = 0.5 * (1 + tanh((time - t0) / 18p))
 ren    en_s   en 50
 vband  band_s 0 {band*vdd_dig}
 rband  band_s band 50

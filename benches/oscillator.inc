@@ -24,10 +24,22 @@ xmout  iref  ref_d vdd vdd sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u p
 
 * ---------------------------------------------------------------- blocks and LO load
 xbias  vdd 0 iref enable vb1 vb2 casc_p casc_n vco24_bias
-xcore  vdd 0 tank_p tank_n emit_p emit_n tail_p tail_n vb2 casc_p casc_n out_p out_n vco24_core
+xcore  vdd 0 tank_p_core tank_n_core emit_p emit_n tail_p_core tail_n_core vb2 casc_p casc_n out_p out_n vco24_core
 xind   tank_p tank_n vb1 emit_p emit_n tail_p tail_n vco24_ind
-xtune  tank_p tank_n vtune vb1 band_q vdd_dig 0 vco24_tune
+xtune  tank_p_tune tank_n_tune vtune vb1 band_q vdd_dig 0 vco24_tune
 xbuf   vdd 0 out_p out_n enable enable lo_p lo_n vco24_buffer
+
+* Drawn wiring of the core, from its layout script's include: the tank line
+* and the C1-to-C2 line in series with the core's tank pin, the links to the
+* tuning network, and the tail lines in series with RE.
+xwtank_p tank_p    tank_p_w    vco24_core_wire_tank
+xwemit_p tank_p_w tank_p_core vco24_core_wire_emit_p
+xwtank_n tank_n    tank_n_w    vco24_core_wire_tank
+xwemit_n tank_n_w tank_n_core vco24_core_wire_emit_n
+xwlink_p tank_p    tank_p_tune vco24_core_wire_link
+xwlink_n tank_n    tank_n_tune vco24_core_wire_link
+xwtail_p tail_p_core tail_p vco24_core_wire_tail
+xwtail_n tail_n_core tail_n vco24_core_wire_tail
 
 rload  lo_p lo_n 100
 

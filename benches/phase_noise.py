@@ -12,17 +12,20 @@ figure is an estimate and says so. At both bands and both tuning ends:
                swing of one side against the centre tap, C1 and C2 from the
                admittance between the core's nodes at 24 GHz
   pn_tank_dbc  the noise current across the differential tank over the
-               tank's capacitance C = 1/(w0^2 L) and differential amplitude
+               tank's capacitance, half the slope of its susceptance near
+               f0, and the differential amplitude
   pn_fm_dbc    low-frequency noise of the varactor gate bias on the
                steepest tuning slope of the band: the small-signal
                resonance against vtune finds the steepest point, and two
                kicked transients 0.2 V apart around it give the slope
-  pn_total_dbc power sum of pn_tank_dbc and pn_fm_dbc
+  pn_vb1_dbc   low-frequency noise of the centre tap vb1 on df/dvb1, which
+               two kicked transients at the steepest point with the
+               reference 5% apart give, with vb1 read from each
+  pn_total_dbc power sum of pn_tank_dbc, pn_fm_dbc and pn_vb1_dbc
 
 Each printed figure is the worst of the four points."""
 import os
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -39,11 +42,14 @@ STEP = 0.24e-12
 TRAN_STOP = 6e-9
 SLOPE_STOP = 3e-9
 SLOPE_SPAN = 0.2
+BIAS_SPAN = 0.05
 WINDOW = 1e-9
 FINAL_SPAN = 2e-9
 OFFSET = 1e6
 SWEEP = [round(0.1 * k, 1) for k in range(13)]
 PORTS = ["tank_p", "emit_p", "tank_n", "emit_n"]
+# The core's own tank pins, behind the drawn tank line, carry C1.
+CORE_PORTS = ["tank_p_core", "emit_p", "tank_n_core", "emit_n"]
 
 
 class BenchError(RuntimeError):
@@ -88,7 +94,9 @@ def transient(folder, circuit, tag, stop=TRAN_STOP):
     middle = stop - WINDOW
     drift = max(abs(amplitude(tank, middle, stop) / amplitude(tank, start, middle) - 1.0),
                 abs(current(middle, stop) / current(start, middle) - 1.0))
-    return {"f0": phase_noise.trapezoid_frequency(simulated, STEP), "f_simulated": simulated,
+    settled = (time >= start) & (time <= stop)
+    vb1 = float(np.trapezoid(record["v(vb1)"][settled], time[settled]) / (time[settled][-1] - time[settled][0]))
+    return {"f0": phase_noise.trapezoid_frequency(simulated, STEP), "f_simulated": simulated, "vb1": vb1,
             "v01": float(v01), "v0": float(v0), "current": current(start, stop), "drift": drift}
 
 
@@ -113,15 +121,17 @@ def matched_reference(folder, circuit, tag, current):
 
 # ---------------------------------------------------------------- small-signal runs
 
-def port_noise(folder, circuit, tag, f0, port):
+def port_noise(folder, circuit, tag, f0, port, nodes=PORTS):
     """Norton noise current density near f0 at one port, and its spread over
-    f0 +- 2%. Port "c1" is one side's C1 port, driven in antiphase with the
-    other so that the common mode drops out; "tank" is the differential tank.
-    The circuit must hold the nodes tank_p, emit_p, tank_n and emit_n."""
+    f0 +- 2%. Port "c1" is one side's C1 port between nodes (tank, emitter,
+    tank, emitter), driven in antiphase with the other so that the common
+    mode drops out; "tank" is the differential tank at tank_p and tank_n."""
     frequencies = f"lin 3 {0.98 * f0:.6g} {1.02 * f0:.6g}"
+    tank_p, emit_p, tank_n, emit_n = nodes
     if port == "c1":
-        body = ["iinj_p emit_p tank_p dc 0 ac 1", "iinj_n emit_n tank_n dc 0 ac 1 180",
-                "edm  port_dm  0       tank_p emit_p 0.5", "edn  port_out port_dm tank_n emit_n -0.5"]
+        body = [f"iinj_p {emit_p} {tank_p} dc 0 ac 1", f"iinj_n {emit_n} {tank_n} dc 0 ac 1 180",
+                f"edm  port_dm  0       {tank_p} {emit_p} 0.5",
+                f"edn  port_out port_dm {tank_n} {emit_n} -0.5"]
         source, output, share = "iinj_p", "v(port_out)", 2.0
     elif port == "tank":
         body = ["iinj tank_n tank_p dc 0 ac 1", "edm port_out 0 tank_p tank_n 1"]
@@ -142,7 +152,7 @@ def port_noise(folder, circuit, tag, f0, port):
     return float(in2[1]), float(in2.max() / in2.min())
 
 
-def feedback_capacitances(folder, circuit, tag, f0):
+def feedback_capacitances(folder, circuit, tag, f0, nodes=PORTS):
     """C1 and C2 from the short-circuit admittance between the core's nodes.
 
     A unit current into each of tank_p, emit_p, tank_n and emit_n in turn
@@ -150,18 +160,18 @@ def feedback_capacitances(folder, circuit, tag, f0):
     between each pair. C1 is the base-emitter one, device and MIM together;
     C2 is the emitter-to-emitter one doubled, to the virtual ground. The
     emitters' few fF to ground are left out, which is well under 1% of C2."""
-    body = [f"iport{k} 0 {node} dc 0 ac 0" for k, node in enumerate(PORTS)]
+    body = [f"iport{k} 0 {node} dc 0 ac 0" for k, node in enumerate(nodes)]
     body += [".control", "set num_threads=1"]
-    for k in range(len(PORTS)):
-        body += [f"alter iport{j} acmag = {1 if j == k else 0}" for j in range(len(PORTS))]
+    for k in range(len(nodes)):
+        body += [f"alter iport{j} acmag = {1 if j == k else 0}" for j in range(len(nodes))]
         body += [f"ac lin 1 {f0:.6g} {f0:.6g}",
-                 f"write yport{k}_{tag}.raw " + " ".join(f"v({node})" for node in PORTS)]
+                 f"write yport{k}_{tag}.raw " + " ".join(f"v({node})" for node in nodes)]
     body.append(".endc")
     run(folder, f"ports_{tag}", deck(f"core admittance {tag}", circuit, body))
     impedance = np.empty((4, 4), dtype=complex)
-    for k in range(len(PORTS)):
+    for k in range(len(nodes)):
         record = waves.read_raw(folder / f"yport{k}_{tag}.raw")
-        impedance[:, k] = [record[f"v({node})"][0] for node in PORTS]
+        impedance[:, k] = [record[f"v({node})"][0] for node in nodes]
     admittance = np.linalg.inv(impedance)
     omega = 2.0 * np.pi * f0
     c1 = -np.imag(admittance[0, 1]) / omega
@@ -200,13 +210,13 @@ def gate_noise(folder, circuit, band, vtune):
     return printed(log, "gate_vn")
 
 
-def inductance(netlist):
-    """Differential loop inductance of the tank: twice ltank of vco24_ind."""
-    text = pathlib.Path(netlist).read_text()
-    found = re.findall(r"(?im)^\s*\.param\s+ltank\s*=\s*([0-9.eE+-]+)p\s*$", text)
-    if len(found) != 1:
-        raise BenchError(f"ltank of vco24_ind found {len(found)} times in {netlist}")
-    return 2.0 * float(found[0]) * 1e-12
+def node_noise(folder, circuit, tag, node):
+    """Noise density of one node voltage at the offset."""
+    body = [".control", "set num_threads=1", "alter vtn acmag = 1",
+            f"noise v({node}) vtn lin 1 {OFFSET:g} {OFFSET:g}", "setplot noise1",
+            "let node_vn = onoise_spectrum", "print node_vn", ".endc"]
+    log = run(folder, f"noise_{tag}", deck(f"{node} noise {tag}", circuit, body))
+    return printed(log, "node_vn")
 
 
 # ---------------------------------------------------------------- bench
@@ -214,8 +224,9 @@ def inductance(netlist):
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    base = "\n".join([f".include {header}", f".include {netlist}", f".include {HERE / 'oscillator.inc'}"])
-    loop = inductance(netlist)
+    base = "\n".join([f".include {header}", f".include {netlist}",
+                      f".include {HERE.parent / 'spice' / 'vco24_core_wiring.inc'}",
+                      f".include {HERE / 'oscillator.inc'}"])
 
     def circuit(band, vtune, iref=IREF):
         return base + f"\n.param band={band} vtune={vtune} iref_set={iref:g}"
@@ -225,13 +236,17 @@ def main():
         tag = f"b{band}_v{str(vtune).replace('.', 'p')}"
         run_values = transient(folder, circuit(band, vtune), tag)
         iref = matched_reference(folder, circuit(band, vtune), tag, run_values["current"])
-        in2, spread = port_noise(folder, circuit(band, vtune, iref), tag, run_values["f_simulated"], "c1")
+        in2, spread = port_noise(folder, circuit(band, vtune, iref), tag, run_values["f_simulated"], "c1",
+                                 CORE_PORTS)
         in2_tank, spread_tank = port_noise(folder, circuit(band, vtune, iref), tag,
                                            run_values["f_simulated"], "tank")
-        c1, c2 = feedback_capacitances(folder, circuit(band, vtune, iref), tag, run_values["f_simulated"])
-        capacitance = phase_noise.tank_capacitance(run_values["f0"], loop)
+        c1, c2 = feedback_capacitances(folder, circuit(band, vtune, iref), tag, run_values["f_simulated"],
+                                       CORE_PORTS)
+        tank = waves.read_raw(folder / f"ztank_{tag}.raw")
+        capacitance = phase_noise.slope_capacitance(np.real(tank["frequency"]), tank["v(port_out)"])
         points[(band, vtune)] = dict(run_values, tag=tag, iref=iref, in2=in2, spread=spread,
                                      in2_tank=in2_tank, spread_tank=spread_tank, c1=c1, c2=c2,
+                                     ctank=capacitance,
                                      pn=phase_noise.colpitts_pn_dbc(in2, run_values["v01"], c1, c2, OFFSET),
                                      pn_tank=phase_noise.tank_pn_dbc(in2_tank, capacitance,
                                                                      run_values["v0"], OFFSET))
@@ -247,11 +262,23 @@ def main():
                  for k, vtune in enumerate(ends)]
         slope = (found[1] - found[0]) / SLOPE_SPAN
         vn = gate_noise(folder, circuit(band, 0.0), band, round(where, 3))
-        fm[band] = (phase_noise.fm_pn_dbc(slope, vn, OFFSET), slope, where, vn)
+        biased = [transient(folder, circuit(band, round(where, 3), IREF * (1 + sign * BIAS_SPAN)),
+                            f"b{band}_bias{k}", SLOPE_STOP) for k, sign in enumerate((-1, 1))]
+        if biased[1]["vb1"] <= biased[0]["vb1"]:
+            raise BenchError(f"vb1 does not rise with the reference in band {band}: "
+                             f"{biased[0]['vb1']:.4f} V, {biased[1]['vb1']:.4f} V")
+        bias_slope = (biased[1]["f0"] - biased[0]["f0"]) / (biased[1]["vb1"] - biased[0]["vb1"])
+        vb1_vn = node_noise(folder, circuit(band, round(where, 3)), f"vb1_b{band}", "vb1")
+        fm[band] = (phase_noise.power_sum_dbc(phase_noise.fm_pn_dbc(slope, vn, OFFSET),
+                                              phase_noise.fm_pn_dbc(bias_slope, vb1_vn, OFFSET)),
+                    phase_noise.fm_pn_dbc(slope, vn, OFFSET), phase_noise.fm_pn_dbc(bias_slope, vb1_vn, OFFSET))
         print(f"slope_b{band}_ghz_per_v = {slope / 1e9:.3f}")
         print(f"steepest_vtune_b{band}_v = {where:.2f}")
         print(f"gate_vn_b{band}_nv = {vn * 1e9:.3f}")
-        print(f"pn_fm_b{band}_dbc = {fm[band][0]:.2f}")
+        print(f"vb1_slope_b{band}_mhz_per_mv = {bias_slope / 1e9:.4f}")
+        print(f"vb1_vn_b{band}_nv = {vb1_vn * 1e9:.3f}")
+        print(f"pn_fm_b{band}_dbc = {fm[band][1]:.2f}")
+        print(f"pn_vb1_b{band}_dbc = {fm[band][2]:.2f}")
 
     for (band, vtune), point in points.items():
         point["pn_total"] = phase_noise.power_sum_dbc(point["pn_tank"], fm[band][0])
@@ -268,6 +295,7 @@ def main():
         print(f"v0_{tag}_v = {point['v0']:.4f}")
         print(f"c1_{tag}_ff = {point['c1'] * 1e15:.1f}")
         print(f"c2_{tag}_ff = {point['c2'] * 1e15:.1f}")
+        print(f"ctank_{tag}_ff = {point['ctank'] * 1e15:.1f}")
         print(f"pn_{tag}_dbc = {point['pn']:.2f}")
         print(f"pn_tank_{tag}_dbc = {point['pn_tank']:.2f}")
         print(f"pn_total_{tag}_dbc = {point['pn_total']:.2f}")
@@ -280,7 +308,8 @@ def main():
     print(f"c2_ff = {worst['c2'] * 1e15:.1f}")
     print(f"pn_dbc = {worst['pn']:.2f}")
     print(f"pn_tank_dbc = {max(point['pn_tank'] for point in points.values()):.2f}")
-    print(f"pn_fm_dbc = {max(value[0] for value in fm.values()):.2f}")
+    print(f"pn_fm_dbc = {max(value[1] for value in fm.values()):.2f}")
+    print(f"pn_vb1_dbc = {max(value[2] for value in fm.values()):.2f}")
     print(f"pn_total_dbc = {max(point['pn_total'] for point in points.values()):.2f}")
 
 

@@ -2,16 +2,16 @@ vco24 power-down current and device voltage with en low
 * ----------------------------------------------------------------------------
 * powerdown.sp   supply and reference-pin current, and supply ramps, with en low
 * ----------------------------------------------------------------------------
-* en stays low while the 40 MHz clock runs. The first run starts from the
-* operating point, and the current is the mean of the vdd, vdd_dig and iref
-* pin currents over the last 100 ns of 200 ns. The next two ramp both
-* supplies from 0 V in 1 us and in 10 us. The peak device voltages are
-* taken over all three runs.
+* en stays low while the 40 MHz clock runs. Both supplies ramp from 0 V in
+* 1 us, fall back to 0 V, and ramp again in 10 us. The current is the mean
+* of the vdd, vdd_dig and iref pin currents over the last 200 ns, and the
+* peak device voltages are taken over the whole run.
 
 .include ../spice/vco24.sp
 .include ../spice/vco24_seq.sp
 .include ../spice/vco24_bias.sp
 .include ../spice/vco24_core.sp
+.include ../spice/vco24_core_wiring.inc
 .include ../spice/vco24_ind.sp
 .include ../spice/vco24_tune.sp
 .include ../spice/vco24_buffer.sp
@@ -19,13 +19,12 @@ vco24 power-down current and device voltage with en low
 
 .param vdd=2.5 vdd_dig=1.2
 .param band=0 vtune=0
-.param start_level=1 ramp=1n
 
 * ---------------------------------------------------------------- supplies, pins sensed
-vdd    vdd_s  0 pwl(0 {start_level*vdd} {ramp} {vdd})
+vdd    vdd_s  0 pwl(0 0 1u {vdd} 1.5u {vdd} 1.6u 0 2u 0 12u {vdd})
 rdd    vdd_s  vdd 0.5
 vsdd   vdd    vdd_pin 0
-vdig   vdig_s 0 pwl(0 {start_level*vdd_dig} {ramp} {vdd_dig})
+vdig   vdig_s 0 pwl(0 0 1u {vdd_dig} 1.5u {vdd_dig} 1.6u 0 2u 0 12u {vdd_dig})
 rdig   vdig_s vdd_dig 0.5
 vsdig  vdd_dig vdig_pin 0
 
@@ -36,7 +35,8 @@ xmout  iref_m ref_d vdd vdd sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u 
 vsref  iref_m iref 0
 
 * ---------------------------------------------------------------- clock and controls
-vclk   clk_s  0 pulse({vdd_dig} 0 2.5n 50p 50p 12.45n 25n)
+* The clock has tanh edges, which set no breakpoints, as in the system bench.
+bclk   clk_s  0 v = {vdd_dig/2} * (1 - tanh(175 * sin(6.2831853 * 40e6 * (time - 2.5n))))
 rclk   clk_s  clk 50
 vrst   rst_s  0 pwl(0 0 1n 0 1.05n {vdd_dig})
 rrst   rst_s  rst_n 50
@@ -60,29 +60,20 @@ cready ready 0 50f
 
 .control
 set xtrtol=7
-tran 10p 200n 0 19p
+* One run only: after a reset the sequencer's co-simulation cannot start
+* again, and ngspice then waits for it for ever.
+tran 5n 12.4u 0 4.9n
 * Each sense source carries the pin current into the macro as a positive
 * current.
-meas tran idd_vdd_a  avg i(vsdd)  from=100n to=200n
-meas tran idd_dig_a  avg i(vsdig) from=100n to=200n
-meas tran iref_pin_a avg i(vsref) from=100n to=200n
-meas tran iref_pin_v avg v(iref)  from=100n to=200n
+meas tran idd_vdd_a  avg i(vsdd)  from=12.2u to=12.4u
+meas tran idd_dig_a  avg i(vsdig) from=12.2u to=12.4u
+meas tran iref_pin_a avg i(vsref) from=12.2u to=12.4u
+meas tran iref_pin_v avg v(iref)  from=12.2u to=12.4u
 let idd_vdd_ua = idd_vdd_a*1e6
 let idd_dig_ua = idd_dig_a*1e6
 let iref_pin_ua = iref_pin_a*1e6
 let idd_ua = idd_vdd_ua + idd_dig_ua + iref_pin_ua
 print idd_vdd_ua idd_dig_ua iref_pin_ua idd_ua iref_pin_v
-write steady.raw
-
-alterparam start_level = 0
-alterparam ramp = 1u
-reset
-tran 1n 1.2u 0 0.97n
-write ramp_1us.raw
-
-alterparam ramp = 10u
-reset
-tran 1n 10.2u 0 4.9n
-write ramp_10us.raw
+write powerdown.raw
 .endc
 .end

@@ -10,6 +10,7 @@ vco24 whole macro from enable to ready
 .include ../spice/vco24_seq.sp
 .include ../spice/vco24_bias.sp
 .include ../spice/vco24_core.sp
+.include ../spice/vco24_core_wiring.inc
 .include ../spice/vco24_ind.sp
 .include ../spice/vco24_tune.sp
 .include ../spice/vco24_buffer.sp
@@ -34,11 +35,15 @@ viref  iref_s iref 0
 
 * ---------------------------------------------------------------- clock and controls
 * 40 MHz, 50 ps edges, 50 ohm sources
-vclk   clk_s  0 pulse({vdd_dig} 0 2.5n 50p 50p 12.45n 25n)
+* The clock and controls have tanh edges, which set no breakpoints. With
+* the step pinned, the time grid reached a source's corner 5e-23 to 5e-21 s
+* short of it, and ngspice stopped there on a step of 6e-25 s.
+bclk   clk_s  0 v = {vdd_dig/2} * (1 - tanh(175 * sin(6.2831853 * 40e6 * (time - 2.5n))))
 rclk   clk_s  clk 50
-vrst   rst_s  0 pwl(0 0 1n 0 1.05n {vdd_dig})
+brst   rst_s  0 v = {vdd_dig} * step(1.025n)
 rrst   rst_s  rst_n 50
-ven    en_s   0 pwl(0 0 2.6n 0 2.65n {vdd_dig})
+ben    en_s   0 v = {vdd_dig} * step(2.625n)
+.func step(t0) = 0.5 * (1 + tanh((time - t0) / 18p))
 ren    en_s   en 50
 vband  band_s 0 {band*vdd_dig}
 rband  band_s band 50

@@ -8,6 +8,7 @@ vco24 tuning range at both bands and both tuning ends
 * frequency is taken over the last 2 ns.
 
 .include ../spice/vco24_core.sp
+.include ../spice/vco24_core_wiring.inc
 .include ../spice/vco24_tune.sp
 .include ../spice/vco24_ind.sp
 .include ../spice/vco24_bias.sp

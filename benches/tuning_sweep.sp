@@ -9,6 +9,7 @@ vco24 seven-point tuning sweep of each band
 * last 2 ns.
 
 .include ../spice/vco24_core.sp
+.include ../spice/vco24_core_wiring.inc
 .include ../spice/vco24_tune.sp
 .include ../spice/vco24_ind.sp
 .include ../spice/vco24_bias.sp

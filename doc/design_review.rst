@@ -46,7 +46,8 @@ unless it says otherwise.
      - blocking
      - V01 from Q1's base-emitter fundamental, the DC core current forced to
        the oscillating average through the bench reference, every noise
-       source counted at the C1 port.
+       source counted at the C1 port. The reading of V01 is superseded by
+       R2 (revised) below.
      - phase_noise bench printing In^2, V01, C1 and C2 at every corner, both
        temperatures and ten mismatch samples; tests/test_phase_noise_bench.py
        checks the noise extraction on a lossy LC with one resistor
@@ -138,3 +139,151 @@ unless it says otherwise.
      - Wiring inductance and resistance estimated from the drawn lengths and
        placed in series with each branch in every core deck.
      - not built yet: the core is not drawn; listed in signoff/pending.
+   * - R2 (revised)
+     - Reading V01 as Q1's base-emitter fundamental made equation (1) about 11
+       dB pessimistic, where the paper names V01 the tank swing.
+     - blocking
+     - V01 is the tank swing of one side against the centre tap. The bench also
+       prints the tank-referred estimate and the FM terms, and a project row
+       holds their power sum.
+     - phase_noise bench printing pn_dbc, pn_tank_dbc, pn_fm_dbc, pn_vb1_dbc
+       and pn_total_dbc at every corner and both temperatures, and over ten
+       mismatch samples (project rows phase_noise_total and
+       phase_noise_total_mismatch); tests/test_phase_noise.py and
+       tests/test_phase_noise_bench.py with a lossy LC, an rppd tank
+       (tests/cases/pn_tank_rppd.inc) and a diode-loaded tank.
+   * - R11
+     - iref sat near 2.1 V behind the beta-helper, so the bench's pMOS source
+       fell into triode and every ss_cold figure was taken about 20% under
+       bias.
+     - blocking
+     - iref sinks into an nMOS diode near 0.9 V and is mirrored into the
+       replica. The bench's pMOS source keeps over 1 V of compliance.
+     - system bench printing iref_ua and replica_ua at every corner; project
+       rows replica_current_low and replica_current_high.
+   * - R12
+     - The LO buffer pair exceeded 1.5 V at DC at ss_cold and 2.625 V.
+     - blocking
+     - The pair bias sits inside the buffer at a fixed drop below vdd, and a
+       supply-current dump holds the pair's collectors until buf_en.
+     - hbt_voltage at every corner (system bench at 2.625 V, band 1, vtune 1.2
+       V, every npn13G2 from t = 0).
+   * - R13
+     - The band switch's gate followed vdd_dig, so its oxide failed at ff_hot
+       while its Q failed at ss_cold.
+     - blocking
+     - The switch gate is driven from the centre tap vb1, which is highest slow
+       and cold, through an sg13_hv inverter, and the switch terminals are
+       pulled down when it is on.
+     - branches bench at three corners (band_branch_q); project rows
+       thin_oxide_voltage (system) and thin_oxide_voltage_cycle (cycle).
+   * - R14
+     - The beta-helper's turn-on stopped transients depending on the step, and
+       most mismatch samples failed their operating point.
+     - blocking
+     - The helper's collector is fed from vb2 in every state. The remaining
+       stops were traced to sources whose corners the pinned time grid reached
+       a hair short (design notes 5.8), which tanh-edged sources removed.
+     - system runs at tt at 0.48 ps and in make halfstep at 0.24 ps; cycle
+       bench at three corners; ten phase-noise and power-down mismatch samples.
+   * - R15
+     - Start-up missed 25 ns at ss_cold in band 1, from gate and switch-
+       terminal bias settling and the buffer turn-on pull.
+     - major
+     - Tuning-network bias from low-impedance dividers switched with the centre
+       tap, followers on with the core, and the frequency error of each window
+       printed.
+     - startup_frequency at every corner; project rows
+       startup_midtune_frequency and startup_midtune_amplitude at ss_cold; the
+       window errors in the system bench's output.
+   * - R16
+     - The oxide was never checked at band 1, vtune 1.2 V and 2.625 V, and the
+       cycle bench missed the buffer's second turn-on.
+     - major
+     - system.vox_peak_v at 2.625 V, band 1, vtune 1.2 V, and a cycle bench at
+       band 1, vtune 1.2 V with a one-period en pulse and a second enable at
+       152.6 ns.
+     - project rows thin_oxide_voltage, hbt_voltage_cycle and
+       thin_oxide_voltage_cycle.
+   * - R17
+     - Q2's power-down Vce had 82 mV of margin with no ramp or mismatch case.
+     - major
+     - Supply ramps of 1 us and 10 us with en low, and mismatch samples on the
+       power-down voltages.
+     - powerdown bench (one run: 1 us ramp, supplies off, 10 us ramp); project
+       rows hbt_voltage_powerdown and hbt_voltage_powerdown_mismatch.
+   * - R18
+     - The tuning range had 12 MHz of margin at ff_hot before any wiring.
+     - blocking once drawn
+     - A wider tuning range, and the drawn core's wiring in every deck.
+     - tuning bench at every corner and both temperature ends with the drawn
+       core and its wiring include.
+   * - R19
+     - A loop-probe source sat inside vco24_bias, and the sequencer's output
+       delay was fixed.
+     - minor
+     - The loop probe is inserted into a copy of the cell by the bias bench,
+       and the delay follows the kit's Liberty per corner.
+     - bias bench (benches/bias_loop.py, tests/test_bias_loop.py); LVS of the
+       drawn core; ready_ns at ss_cold.
+   * - R20
+     - The phase-noise bench measured while self-heating settled, its known-
+       answer test had no rppd, and the start-up noise was too small.
+     - major
+     - Kick start with a settled window checked by settle_drift, an rppd known-
+       answer case, and start-up noise sized from the tank's noise current.
+     - tests/test_phase_noise_bench.py; benches/startup_noise.py --check in
+       every make test.
+   * - R21
+     - Design-note figures came from decks no target runs.
+     - minor
+     - Every design deck sits in benches/design/BLOCK/ and runs by make design-
+       BLOCK through signoff sim.
+     - make design-bias, make design-buffer, make design-tune (not in CI).
+   * - R22
+     - CI took 115 minutes on 8 cores.
+     - blocking
+     - Kicked short transients at 0.24 ps, a 0.48 ps system run with the step
+       correction, xtrtol, fewer enable devices, no input buffer cells in the
+       sequencer view.
+     - CPU time of each bench and of the whole CI in the README.
+   * - R23
+     - Low-frequency noise on the varactor gates and on vb1 became FM that no
+       estimate saw.
+     - major
+     - pn_fm_dbc from the gate bias and pn_vb1_dbc from the centre tap, each on
+       its measured slope, and their sum in pn_total_dbc.
+     - phase_noise bench at every corner.
+   * - R24
+     - A helper collector fed from vdd saw 2.625 V in power-down.
+     - blocking
+     - The helper's collector is fed from vb2, which falls with vb1.
+     - powerdown bench and its mismatch samples (vce_peak_v over every
+       npn13G2).
+   * - R25
+     - A few um of tank wiring spend the edge margin.
+     - blocking once drawn
+     - The drawn core writes its wiring include (spice/vco24_core_wiring.inc),
+       every deck places it, and the lumped inductor is reduced to keep the
+       frequency.
+     - tuning bench with the wiring at every corner; design notes 6.1 give the
+       floorplan estimate against the drawing.
+   * - R26
+     - Mirroring into the replica near 2.1 V recreated R11 inside the macro.
+     - major
+     - The row holds the current delivered into the replica.
+     - project rows replica_current_low and replica_current_high (system
+       bench).
+   * - R27
+     - The first cut's point cost left no room for the revision's devices.
+     - major
+     - Points times cost a point per bench, the cycle bench's second enable at
+       152.6 ns, simpler enables.
+     - CPU time of each bench and of the whole CI in the README.
+   * - R28
+     - vb1 noise reached both varactor gates in phase at the steepest slope.
+     - major
+     - The gates are biased from dividers of their own off vdd_dig, and the FM
+       is taken at the steepest slope found from a small-signal sweep.
+     - phase_noise bench printing slope_b0/b1, gate_vn and pn_fm_dbc at every
+       corner.

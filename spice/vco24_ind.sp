@@ -6,7 +6,9 @@
 * are uncoupled, so the differential inductance is exactly twice ltank.
 
 .subckt vco24_ind tank_p tank_n ct emit_p emit_n tail_p tail_n
-.param ltank = 50p
+* 50 pH a side less 2 pH, the drawn core's wiring and extracted capacitance
+* as the tuning bench sees them (1.8 pH at the band bottom, 2.3 pH at the top)
+.param ltank = 48p
 .param le    = 500p
 .param qind  = 15
 .param fq    = 24e9

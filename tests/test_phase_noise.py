@@ -7,9 +7,9 @@ import unittest
 
 import numpy as np
 
-from vco24meas.phase_noise import (colpitts_pn_dbc, fm_pn_dbc, fundamental_amplitude, power_sum_dbc,
-                                   resonance, steepest_slope, tank_capacitance, tank_pn_dbc,
-                                   trapezoid_frequency)
+from vco24meas.phase_noise import (colpitts_pn_dbc, fm_pn_dbc, fundamental_amplitude, slope_capacitance,
+                                   power_sum_dbc, resonance, steepest_slope, tank_capacitance,
+                                   tank_pn_dbc, trapezoid_frequency)
 
 F0 = 24.0e9
 
@@ -167,6 +167,44 @@ class Resonance(unittest.TestCase):
             resonance(frequencies[:-1], 1j * (omega - 24e9 * 2 * np.pi))
         with self.assertRaises(ValueError):
             resonance(frequencies[::-1], 1j * (omega - 24e9 * 2 * np.pi))
+
+
+class SlopeCapacitance(unittest.TestCase):
+
+    def impedance(self, frequencies, inductance, capacitance):
+        omega = 2 * np.pi * frequencies
+        return 1 / (-2e-3 + 1j * omega * capacitance + 1 / (1j * omega * inductance))
+
+    def test_lossy_tank(self):
+        # 100 pH and 439.8 fF resonate at 24 GHz
+        frequencies = np.array([0.98, 1.0, 1.02]) * F0
+        found = slope_capacitance(frequencies, self.impedance(frequencies, 100e-12, 439.8e-15))
+        self.assertAlmostEqual(found / 1e-15, 439.8, delta=0.5)
+        found = slope_capacitance(frequencies, self.impedance(frequencies, 50e-12, 879.5e-15))
+        self.assertAlmostEqual(found / 1e-15, 879.5, delta=1.0)
+
+    def test_series_wiring_adds(self):
+        # 2 pH in series with the capacitors of a 98 pH tank raise the
+        # resonator's capacitance by about 2 w^2 L C, 4% here
+        frequencies = np.array([0.98, 1.0, 1.02]) * F0
+        omega = 2 * np.pi * frequencies
+        capacitive = 1 / (1j * omega * 439.8e-15) + 1j * omega * 2e-12
+        impedance = 1 / (1 / capacitive + 1 / (1j * omega * 98e-12))
+        found = slope_capacitance(frequencies, impedance)
+        self.assertGreater(found, 1.03 * 439.8e-15)
+        self.assertLess(found, 1.06 * 439.8e-15)
+
+    def test_bad_input_fails(self):
+        frequencies = np.array([0.98, 1.0, 1.02]) * F0
+        good = self.impedance(frequencies, 100e-12, 439.8e-15)
+        with self.assertRaises(ValueError):
+            slope_capacitance(frequencies, 1 / (-1j * 2 * np.pi * frequencies * 1e-12))
+        with self.assertRaises(ValueError):
+            slope_capacitance(frequencies[:2], good[:2])
+        with self.assertRaises(ValueError):
+            slope_capacitance(frequencies[::-1], good)
+        with self.assertRaises(ValueError):
+            slope_capacitance(frequencies, np.array([1, np.nan, 1]) * 1j)
 
 
 class SteepestSlope(unittest.TestCase):

@@ -80,18 +80,5 @@ class BenchRuns(unittest.TestCase):
             bench.port_noise(self.path, self.lossy_lc(500), "lc", 24e9, "c3")
 
 
-class Inductance(unittest.TestCase):
-
-    def test_ltank(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = pathlib.Path(folder) / "cells.spice"
-            path.write_text(".subckt vco24_ind a b\n.param ltank = 48.5p\n.param le = 500p\n.ends\n")
-            self.assertAlmostEqual(bench.inductance(path), 97e-12, delta=1e-18)
-            for text in (".subckt vco24_ind a b\n.ends\n", ".param ltank = 50p\n.param ltank = 40p\n"):
-                path.write_text(text)
-                with self.assertRaises(bench.BenchError):
-                    bench.inductance(path)
-
-
 if __name__ == "__main__":
     unittest.main()

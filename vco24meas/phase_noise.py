@@ -61,6 +61,28 @@ def tank_capacitance(frequency, inductance):
     return 1.0 / ((2.0 * np.pi * frequency)**2 * inductance)
 
 
+def slope_capacitance(frequencies, impedance):
+    """Capacitance of a tank as its resonator sees it, half the slope of the
+    susceptance at the middle frequency (2 C for a parallel LC at resonance).
+    Wiring in series with the capacitors steepens the slope, so it counts."""
+    frequencies = finite_array(frequencies, "frequencies")
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequencies.ndim != 1 or frequencies.size != 3 or impedance.shape != frequencies.shape:
+        raise ValueError("slope_capacitance needs three frequencies, each with an impedance")
+    if np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
+        raise ValueError("slope_capacitance needs positive, rising frequencies")
+    if not np.all(np.isfinite(impedance)) or np.any(impedance == 0):
+        raise ValueError("slope_capacitance needs finite, non-zero impedances")
+    omega = 2.0 * np.pi * frequencies
+    susceptance = np.imag(1.0 / impedance)
+    centre = omega[1]
+    curve = np.polyfit((omega - centre) / centre, susceptance, 2)
+    capacitance = 0.5 * curve[1] / centre
+    if capacitance <= 0:
+        raise ValueError(f"the susceptance falls with frequency: {susceptance}")
+    return float(capacitance)
+
+
 def trapezoid_frequency(frequency, step):
     """True frequency of an oscillation simulated at frequency with a fixed
     trapezoidal step: the integrator maps w to (2/h) atan(w h/2)."""
