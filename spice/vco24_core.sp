@@ -31,8 +31,16 @@ xq2b_n out_n vb2 casc_n vss npn13G2 Nx=8
 
 * ---------------------------------------------------------------- feedback capacitors
 * C1 1.6 pF base to emitter; with Cbe it makes C1/C2 near 2.6
-xc1_p tank_p emit_p cap_cmim w=32.6u l=32.6u
-xc1_n tank_n emit_n cap_cmim w=32.6u l=32.6u
+* Four 16.27 um units a side in a square block, because cap_cmim stops at 30 um
+* and a square plate keeps the tank line short
+xc1a_p tank_p emit_p cap_cmim w=16.27u l=16.27u
+xc1b_p tank_p emit_p cap_cmim w=16.27u l=16.27u
+xc1c_p tank_p emit_p cap_cmim w=16.27u l=16.27u
+xc1d_p tank_p emit_p cap_cmim w=16.27u l=16.27u
+xc1a_n tank_n emit_n cap_cmim w=16.27u l=16.27u
+xc1b_n tank_n emit_n cap_cmim w=16.27u l=16.27u
+xc1c_n tank_n emit_n cap_cmim w=16.27u l=16.27u
+xc1d_n tank_n emit_n cap_cmim w=16.27u l=16.27u
 * C2 between the emitters: 0.68 pF a side to the virtual ground, none to the common mode
 xc2   emit_p emit_n cap_cmim w=15u l=15u
 
@@ -43,14 +51,4 @@ xre_n tail_n vss vss rppd w=10u l=2.2u
 * RC 24 ohm: keeps Q2's collector 0.15 V under vdd
 xrc_p vdd out_p vss rppd w=20u l=1.6u
 xrc_n vdd out_n vss rppd w=20u l=1.6u
-
-* ---------------------------------------------------------------- wire loads
-xw_tank_p tank_p vss cparasitic c=20f
-xw_tank_n tank_n vss cparasitic c=20f
-xw_emit_p emit_p vss cparasitic c=10f
-xw_emit_n emit_n vss cparasitic c=10f
-xw_casc_p casc_p vss cparasitic c=8f
-xw_casc_n casc_n vss cparasitic c=8f
-xw_out_p  out_p  vss cparasitic c=15f
-xw_out_n  out_n  vss cparasitic c=15f
 .ends vco24_core
