@@ -2,31 +2,43 @@ vco24 tuning-branch quality factors at 24 GHz
 * ----------------------------------------------------------------------------
 * branches.sp   Q of the varactor and band branches
 * ----------------------------------------------------------------------------
-* vco24_tune alone, driven differentially at 24 GHz, the tank's DC level set
-* through large inductors from a source at the nominal vb1 (1.12 V), the
-* level that vco24_bias gives at tt. Each branch's admittance is its
-* capacitor's current over the tank voltage of that side; the current is
-* read across the 55 mohm series resistor inside the kit's cap_cmim, since
+* vco24_tune alone, driven differentially at 24 GHz. Each branch's admittance
+* is its capacitor's current over the tank voltage of that side; the current
+* is read across the 55 mohm series resistor inside the kit's cap_cmim, since
 * ngspice keeps no device currents in an .ac.
 
 .include ../spice/vco24_tune.sp
 
 .param vdd=2.5 vdd_dig=1.2
-.param vb1_level=1.12 band_level=0
+.param band_level=0
 
 vdig   vdig_s  0 {vdd_dig}
 rdig   vdig_s  vdd_dig 0.5
-vb1    vb1_s   0 {vb1_level}
-rb1    vb1_s   vb1 10
 vtn    vtune   0 0
 vband  band_q  0 {band_level*vdd_dig}
-lbp    vb1     tank_p 1u
-lbn    vb1     tank_n 1u
-idrive tank_n  tank_p dc 0 ac 1
+
+* ---------------------------------------------------------------- centre tap
+* The band switch's gate is driven from vb1, so the tap must move with the
+* corner as it does in the macro. It comes from a copy of the bias cell's Q1
+* replica, one emitter at 200 uA over 1.65 kohm, buffered.
+irep   0       rep     200u
+xqrep  rep     rep     rep_e   0 npn13G2 Nx=1
+xrrep  rep_e   0       0       rppd w=1u l=6.1u
+evb1   vb1_s   0       rep     0 1
+rb1    vb1_s   vb1     10
+
+* ---------------------------------------------------------------- tank drive
+lbp    vb1     tank_p  1u
+lbn    vb1     tank_n  1u
+idrive tank_n  tank_p  dc 0 ac 1
 
 xtune  tank_p tank_n vtune vb1 band_q vdd_dig 0 vco24_tune
 
 .control
+op
+let vb1_v = v(vb1)
+echo "vb1_v = $&vb1_v"
+destroy all
 foreach band 0 1
   foreach vt 0 1.2
     set tag = v12
