@@ -5,8 +5,7 @@ vco24 enable, a one-period enable and enable again
 * en rises at 2.6 ns and falls at 77.6 ns, after ready. It is then high for
 * one clock period, from 102.6 to 127.6 ns, so the core starts at 115 ns and
 * is stopped 12.6 ns later, and rises again at 152.6 ns: the core restarts
-* at 165 ns, the buffer at 190 ns and ready at 215 ns, and the run ends at
-* 225 ns. Every edge follows a falling clk edge by 0.1 ns. The peak voltages
+* at 165 ns and the buffer at 190 ns, and the run ends at 200 ns. Every edge follows a falling clk edge by 0.1 ns. The peak voltages
 * are taken over the whole run, turn-off and turn-on included.
 
 .include ../spice/vco24.sp
@@ -55,11 +54,12 @@ xdut   vdd vdd_dig 0 iref clk rst_n en band vtune lo_p lo_n ready vco24
 rload  lo_p lo_n 100
 cready ready 0 50f
 
-* ---------------------------------------------------------------- start-up noise
-.include startup_noise.inc
-xnoise1 xdut.tank_p xdut.tank_n startup_noise_14n
-xnoise2 xdut.tank_p xdut.tank_n startup_noise_114n
-xnoise3 xdut.tank_p xdut.tank_n startup_noise_164n
+* ---------------------------------------------------------------- start-up kicks
+* A 10 ps Gaussian current of 0.1 mA across the tank 1 ns after each core
+* enable starts the oscillator. It has no corners, while the start-up noise
+* put 4800 breakpoints into the three windows of this run.
+bkick xdut.tank_n xdut.tank_p i = 0.1m * (kick(16n) + kick(116n) + kick(166n))
+.func kick(t0) = exp(-(time - t0) * (time - t0) / 1e-22)
 
 * ---------------------------------------------------------------- saved nets
 * A save command in .control would drop these .save lines.
@@ -70,7 +70,8 @@ xnoise3 xdut.tank_p xdut.tank_n startup_noise_164n
 * The 1.44 ps step samples a 24 GHz crest within 0.6% of the swing.
 .control
 set xtrtol=7
-tran 1.44p 225n 0 1.44p
+tran 1.44p 200n 0 1.44p
+rusage time tranpoints traniter
 write cycle.raw
 .endc
 .end

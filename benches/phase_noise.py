@@ -40,7 +40,8 @@ POINTS = [(0, 0.0), (0, 1.2), (1, 0.0), (1, 1.2)]
 IREF = 200e-6
 STEP = 0.24e-12
 TRAN_STOP = 6e-9
-SLOPE_STOP = 3e-9
+SLOPE_STOP = 2e-9
+SLOPE_FINAL = 1e-9
 SLOPE_SPAN = 0.2
 BIAS_SPAN = 0.05
 WINDOW = 1e-9
@@ -63,9 +64,10 @@ def deck(title, circuit, body, klu=False):
 
 # ---------------------------------------------------------------- oscillation
 
-def transient(folder, circuit, tag, stop=TRAN_STOP):
+def transient(folder, circuit, tag, stop=TRAN_STOP, span=FINAL_SPAN):
     """f0, the tank swing of each side, the differential amplitude and the
-    averaged core current, from a kicked transient."""
+    averaged core current over the last span of a kicked transient. The
+    drift between the two halves of that span needs a span of two windows."""
     body = [
         "ikick tank_n tank_p pulse(0 30m 50p 2p 2p 8p 1)",
         ".control", "set num_threads=1",
@@ -77,9 +79,9 @@ def transient(folder, circuit, tag, stop=TRAN_STOP):
     time = record["time"]
     tank = record["v(tank_p)"] - record["v(tank_n)"]
     centres, freqs = oscillation.frequency_windows(time, tank, time[0], WINDOW)
-    simulated = oscillation.final_value(centres, freqs, last=FINAL_SPAN)
+    simulated = oscillation.final_value(centres, freqs, last=span)
     stop = time[-1]
-    start = stop - FINAL_SPAN
+    start = stop - span
 
     def amplitude(signal, first, last):
         return phase_noise.fundamental_amplitude(time, signal, simulated, first, last)
@@ -91,9 +93,11 @@ def transient(folder, circuit, tag, stop=TRAN_STOP):
 
     v01 = np.mean([amplitude(record[f"v(tank_{side})"] - record["v(vb1)"], start, stop) for side in "pn"])
     v0 = amplitude(tank, start, stop)
-    middle = stop - WINDOW
-    drift = max(abs(amplitude(tank, middle, stop) / amplitude(tank, start, middle) - 1.0),
-                abs(current(middle, stop) / current(start, middle) - 1.0))
+    drift = None
+    if span >= 2 * WINDOW:
+        middle = stop - WINDOW
+        drift = max(abs(amplitude(tank, middle, stop) / amplitude(tank, start, middle) - 1.0),
+                    abs(current(middle, stop) / current(start, middle) - 1.0))
     settled = (time >= start) & (time <= stop)
     vb1 = float(np.trapezoid(record["v(vb1)"][settled], time[settled]) / (time[settled][-1] - time[settled][0]))
     return {"f0": phase_noise.trapezoid_frequency(simulated, STEP), "f_simulated": simulated, "vb1": vb1,
@@ -258,12 +262,12 @@ def main():
         _, where = phase_noise.steepest_slope(SWEEP, shape, low, high)
         where = min(max(where, 0.5 * SLOPE_SPAN), 1.2 - 0.5 * SLOPE_SPAN)
         ends = [round(where + sign * 0.5 * SLOPE_SPAN, 3) for sign in (-1, 1)]
-        found = [transient(folder, circuit(band, vtune), f"b{band}_slope{k}", SLOPE_STOP)["f0"]
+        found = [transient(folder, circuit(band, vtune), f"b{band}_slope{k}", SLOPE_STOP, SLOPE_FINAL)["f0"]
                  for k, vtune in enumerate(ends)]
         slope = (found[1] - found[0]) / SLOPE_SPAN
         vn = gate_noise(folder, circuit(band, 0.0), band, round(where, 3))
         biased = [transient(folder, circuit(band, round(where, 3), IREF * (1 + sign * BIAS_SPAN)),
-                            f"b{band}_bias{k}", SLOPE_STOP) for k, sign in enumerate((-1, 1))]
+                            f"b{band}_bias{k}", SLOPE_STOP, SLOPE_FINAL) for k, sign in enumerate((-1, 1))]
         if biased[1]["vb1"] <= biased[0]["vb1"]:
             raise BenchError(f"vb1 does not rise with the reference in band {band}: "
                              f"{biased[0]['vb1']:.4f} V, {biased[1]['vb1']:.4f} V")

@@ -63,6 +63,7 @@ set xtrtol=7
 * One run only: after a reset the sequencer's co-simulation cannot start
 * again, and ngspice then waits for it for ever.
 tran 5n 12.4u 0 4.9n
+rusage time tranpoints traniter
 * Each sense source carries the pin current into the macro as a positive
 * current.
 meas tran idd_vdd_a  avg i(vsdd)  from=12.2u to=12.4u

@@ -76,6 +76,7 @@ xnoise xdut.tank_p xdut.tank_n startup_noise_14n
 .control
 set xtrtol=7
 tran 0.48p 95.5n 0 0.48p
+rusage time tranpoints traniter
 write system.raw
 .endc
 .end

@@ -34,6 +34,7 @@ foreach b 0 1
     alterparam vtune = $v
     reset
     tran 0.24p 6n 0 0.24p
+    rusage time tranpoints traniter
     write tuning_b{$b}_v{$v}.raw v(tank_p) v(tank_n)
     destroy all
   end

@@ -56,122 +56,82 @@ gate resistance will come from the layout.
 -------------------------------------
 
 A 260 um switch gave an on-state band-branch Q of 29.4 at tt, and 320 um
-gave 27.8 at ss_cold with vdd_dig at 1.08 V (branches bench). 380 um gave
-32.7 at ss_cold (branches bench, before the switch drive was reworked), and
-its larger off capacitance lowers the band step, which the frequency plan
-absorbs. The switch is now 400 um, with its drain and source taken to a
-fraction of the varactor gate bias. In the CI run of commit a3edf5e its Q
-is 38.4 at tt and 42.7 at ff_hot but 29.4 at ss_cold, under the 30 of the
-project's row, so the row stays in signoff/pending. The switch's
-on-resistance at vdd_dig = 1.08 V and -40 C has not been traded against
-its off capacitance again yet.
+gave 27.8 at ss_cold with its gate at vdd_dig = 1.08 V (branches bench). A
+gate that follows vdd_dig fails the Q at ss_cold and the oxide at ff_hot,
+so the second cut drives the gate from the centre tap vb1, which is highest
+slow and cold, through a 10 kohm pull-up and a 100 um sg13_hv_nmos
+pull-down, and pulls the switch terminals to ground while it is on. The
+branches bench then gives 33.3, 36.0 and 30.7 at tt, ss_cold and ff_hot.
+
+2.2 Varactor gate crest over 1.32 V at ff_hot
+---------------------------------------------
+
+With the second-cut bias cell, the high band at vtune 1.2 V put +0.68 and
+-0.53 V of swing on a gate biased at 0.786 V, and gate to bulk reached
+1.468 V running, 1.636 V during start-up and 1.583 V at core disable
+(design deck startup.sp, ff_hot). vtune spans 1.2 V, so a gate centred near
+0.52 V is the only one that keeps the crest under 1.32 V at both tuning
+ends, while the low band's bottom edge at ff_hot needs the gate near 0.79 V
+at vtune 0. A bias of 0.5 vdd_dig for every vtune moved that edge from
+23.59 to 23.99 GHz (ff_hot, -40 C), over the 23.8 GHz limit. The gates now
+hang from a shared node that an sg13_hv_nmos gated by vtune pulls down as
+vtune rises, which lowered the running stress to 1.23 V in the same deck.
+The start-up and disable peaks follow the 0.4 V overshoot of vb1 at core
+enable, and mid-tune (vtune 0.6 V) still reaches 1.39 V running, so the
+oxide row stays open.
+
+2.3 The switch-gate pull-up loaded the centre tap
+--------------------------------------------------
+
+A 1.8 kohm pull-up from vb1 to the switch gate draws vb1 / R in the high
+band. At ss_cold and -40 C it lowered the tank swing from 0.45 to 0.28 V
+and the high band's bottom from 23.17 to 22.95 GHz (design deck tuning.sp).
+At 4.3 kohm vb1 settled in 35 ns rather than 27 ns (startup.sp, ss_cold).
+The pull-up is now 10 kohm.
+
+2.4 A weakly held off-switch gate rides up
+------------------------------------------
+
+With a 7.8 kohm pull-down, the off switch's gate rose to 0.41 V during
+start-up and decayed over about 5 ns, as the swing reached it through the
+switch's gate-drain capacitance (startup.sp, tt). The off gate is now held
+by a 100 um sg13_hv_nmos.
+
+2.5 The tilt lowers the top edge at ss_cold
+-------------------------------------------
+
+At vtune 1.2 V a gate near 0.45 V brings the varactor near accumulation at
+ss_cold, which adds capacitance, and the top edge at 85 C fell from 24.719
+to 24.644 GHz (tuning.sp with the drawn core), under the 24.67 GHz design
+target, though above the 24.5 GHz limit. A tilt device that starts later
+(an sg13_lv_nmos with a source resistor) is the next step; it would raise
+the tuning slope by about 20%.
+
+2.6 Varactor Q under 20 with 1.2 kohm gates, and the gate-bias noise
+--------------------------------------------------------------------
+
+With 1.2 kohm seen from each gate, the varactor-branch Q at ff_hot and
+vtune 1.2 V was 19.8 (branches bench), and 1.3 kohm gives 21.3. The gate
+resistors set most of the gate-bias noise: 3.25 nV/rtHz at 1 MHz with the
+1.23 kohm dividers and 3.53 nV/rtHz with the shared 200 ohm feed and the
+1.3 kohm gates (design deck fm.sp, tt), against 2.6 nV/rtHz at the steepest
+slope of 3.7 GHz/V. Neither a lower resistance (Q) nor a filter (settling
+within 20 ns) is open, so pn_fm_dbc stays near -100 dBc/Hz.
 
 3 Bias and power-down
 =====================
 
-3.1 The reference pin cannot be blocked by an sg13_hv_nmos
------------------------------------------------------------
+3.1 The reference pin cannot be blocked by an sg13_hv_nmos (first cut)
+-----------------------------------------------------------------------
 
 Behind the beta-helper the reference node sits near 1.9 V, so an nMOS switch
 at the pin needs a gate above 3 V to conduct at ss_cold. The pin is blocked
-by an sg13_hv_pmos instead, whose gate is at vdd in power-down.
+by an sg13_hv_pmos instead, whose gate is at vdd in power-down. The second
+cut sinks iref into an nMOS diode near 0.9 V, so an nMOS foot switch blocks
+it.
 
-4 LO buffer
-===========
-
-4.1 Pair above 1.5 V while its tail ramps
------------------------------------------
-
-With the pair emitter near vdd - 1.8 V, the pair passes through a
-low-current state while its tail turns on and its Vce reaches about 1.7 V
-(buffer turn-on deck). The pair bases are biased at vdd - 0.6 V (pair emitter
-near vdd - 1.5 V), the followers turn on first, the bases are restored to
-vbp by pMOS switches, and the tail is released about 5 ns later by an RC
-delay. The pair then peaks at 1.37 to 1.41 V through turn-on at every corner.
-
-5 Benches
-=========
-
-5.1 No operating point with the bias on: the bench reference ran backwards
+3.2 The kicked beta-helper stopped the whole-circuit transient (first cut)
 ---------------------------------------------------------------------------
-
-Every deck that started with the bias cell enabled stopped with "Transient
-op failed" and the beta-helper or the replica named as the trouble, at all
-three temperatures. The bench's reference source was written
-``iref_ref 0 ref_d 200u``, which pushes 200 uA into the diode of the pMOS
-mirror, so the mirror was off, ref_d sat at 3.4 V and the bias cell got no
-reference current at all (settling transient read at 27 C: iref pin 1.18 V,
-loop-probe current 1 uA, vb1 0.40 V after 30 ns). Written
-``iref_ref ref_d 0 200u`` in every bench, the operating point converges at
--40, 27 and 85 C with vb1 at 1.167, 1.117 and 1.069 V and vbp one Vbe under
-vdd (1.91, 1.88, 1.85 V).
-
-5.2 Start-up noise cut the pinned step every 5 ps
---------------------------------------------------
-
-trrandom sets a breakpoint at every sample, and ngspice restarts at a tenth
-of the step after each one. With 1 ps samples a 3 ns run of the oscillator
-took 21005 points and 45 s; with no noise source it took 12008 points and
-26 s (same deck, tt, 0.25 ps pinned step). The start-up noise is now a
-seeded piecewise-linear source over an 8 ns window around core enable,
-written by benches/startup_noise.py with the same density, so the rest of
-the run keeps the pinned step without breakpoints.
-
-3.2 The kicked beta-helper stopped the whole-circuit transient
----------------------------------------------------------------
-
-In the system bench every run stopped about 1 ns after core enable with
-"Timestep too small" on the beta-helper (tt, all seven runs, 0.25 ps pinned
-step). At that moment ref had been kicked to 0.95 V by en_hv while the
-helper's collector supply was still open, so the helper sat in deep
-saturation with both junctions near 0.9 V, and its internal collector node
-rang by 14 mV a step until the step collapsed. The same deck passed at a
-1 ps step, and failed with gear at 0.15 ps, without KLU, with itl4 = 100,
-with gmin raised to 1e-12, with abstol 1e-10, with the helper's
-self-heating off, and with the collector short held until the supply
-closed. A 2 kohm rppd in series with the helper's base let the tt system
-runs through, but the cycle bench at 2.625 V still stopped in the same way
-2 ns after core enable.
-
-The kick capacitor now hangs on delay, whose rising edge is the one that
-closes the helper's collector supply, so the helper is never driven before
-it has a collector supply. The cycle bench then runs through core enable
-(tt, 2.625 V), the peak Vce of the first 30 ns is 1.43 V (Q2), and the bias
-loop keeps 88 to 119 degrees of phase margin at the three corners (bias
-bench). The base resistor stays, since it limits the base current if the
-helper saturates at turn-off. The centre tap rises as before, 0.32 V 1.7 ns
-after core enable in both versions.
-
-5 Benches
-=========
-
-5.1 No operating point with the bias on: the bench reference ran backwards
----------------------------------------------------------------------------
-
-Every deck that started with the bias cell enabled stopped with "Transient
-op failed" and the beta-helper or the replica named as the trouble, at all
-three temperatures. The bench's reference source was written
-``iref_ref 0 ref_d 200u``, which pushes 200 uA into the diode of the pMOS
-mirror, so the mirror was off, ref_d sat at 3.4 V and the bias cell got no
-reference current at all (settling transient read at 27 C: iref pin 1.18 V,
-loop-probe current 1 uA, vb1 0.40 V after 30 ns). Written
-``iref_ref ref_d 0 200u`` in every bench, the operating point converges at
--40, 27 and 85 C with vb1 at 1.167, 1.117 and 1.069 V and vbp one Vbe under
-vdd (1.91, 1.88, 1.85 V).
-
-5.2 Start-up noise cut the pinned step every 5 ps
---------------------------------------------------
-
-trrandom sets a breakpoint at every sample, and ngspice restarts at a tenth
-of the step after each one. With 1 ps samples a 3 ns run of the oscillator
-took 21005 points and 45 s; with no noise source it took 12008 points and
-26 s (same deck, tt, 0.25 ps pinned step). The start-up noise is now a
-seeded piecewise-linear source over an 8 ns window around core enable,
-written by benches/startup_noise.py with the same density, so the rest of
-the run keeps the pinned step without breakpoints.
-
-3.2 The kicked beta-helper stopped the whole-circuit transient
----------------------------------------------------------------
 
 In the system bench every run stopped about 1 ns after core enable with
 "Timestep too small" on the beta-helper (tt, all seven runs, 0.25 ps pinned
@@ -187,6 +147,85 @@ passes, vb1 rises as before (0.32 V at 1.7 ns after core enable, the same as
 the 1 ps run without it), and the bias loop keeps 85 to 116 degrees of phase
 margin (bias bench, three corners). Removing the kick capacitor also passed
 and changed the vb1 rise little; the kick stays, as the loop's dominant pole.
+
+The second cut feeds the helper's collector from vb2 in every state and has
+no kick capacitor. Later stops of the same kind were traced to the benches'
+sources (5.8).
+
+
+3.3 vb2 collapses after a long run with the core off
+----------------------------------------------------
+
+In the design deck turnoff.sp at tt and 2.625 V (the cycle bench's sequence
+and a last turn-off followed for 100 ns, with the tuning network of commit
+40c2e5d), vb2 fell to 0.08 V within 100 ns of the last turn-off and Q2
+reached 2.16 V. The helper's base switch is gated by foot, which rises at
+only about 0.3 V/ns as the pin current charges it, so the base is fed for
+about 4 ns after turn-off and then rests one threshold above xnode. The
+helper keeps carrying the centre tap's load out of vb2, and the tap and the
+cascode nodes follow. Coupling vb2 to vb1 at 0.7 of its step kept vb2 at
+1.25 V at ss_cold in a trial netlist, which also stopped one transient at
+tt, so it was not taken. The turn-off rows stay open.
+
+3.4 The follower pulls vb2 down at enable
+-----------------------------------------
+
+xm_fswitch closes at the enable edge while gate2 still sits at vb1, and
+xm_follow then pulls vb2 from the tap (1.31 V) to 1.11 V within 0.5 ns. Q1
+turns on with vb2 - vb1 near 0.9 V, and Q2 reaches 1.70 V (turnoff.sp, tt,
+2.625 V). A 1 pF capacitor from bias_en to gate2 lifts gate2 at the edge
+and brought Q2 to 1.61 V at the first enable in a trial, still over the
+limit. Keeping the follower on through turn-off failed, because gate2 falls
+to vb1 within 5 ns once pgate rises and Q2 then reaches 1.77 V. Kicks from
+bias_en onto the helper's base are undone within 2 ns by its 4 kohm feed,
+and a kick onto xnode drives the replica to 2.0 V. Q1 also peaks at 1.50 to
+1.57 V while running at tt and 2.625 V in the high band at vtune 1.2 V,
+whatever the bias does, which only a larger vb2 - vb1 in the core would
+change.
+
+4 LO buffer
+===========
+
+4.1 Pair above 1.5 V while its tail ramps (first cut)
+-----------------------------------------------------
+
+With the pair emitter near vdd - 1.8 V, the pair passes through a
+low-current state while its tail turns on and its Vce reaches about 1.7 V
+(buffer turn-on deck). The pair bases are biased at vdd - 0.6 V (pair emitter
+near vdd - 1.5 V), the followers turn on first, the bases are restored to
+vbp by pMOS switches, and the tail is released about 5 ns later by an RC
+delay. The pair then peaks at 1.37 to 1.41 V through turn-on at every corner.
+The second cut holds the pair's bias inside the buffer at a fixed drop below
+vdd, and a supply-current dump keeps the pair's collectors away from vdd until
+buf_en, with no RC delay.
+
+5 Benches
+=========
+
+5.1 No operating point with the bias on: the bench reference ran backwards
+---------------------------------------------------------------------------
+
+Every deck that started with the bias cell enabled stopped with "Transient
+op failed" and the beta-helper or the replica named as the trouble, at all
+three temperatures. The bench's reference source was written
+``iref_ref 0 ref_d 200u``, which pushes 200 uA into the diode of the pMOS
+mirror, so the mirror was off, ref_d sat at 3.4 V and the bias cell got no
+reference current at all (settling transient read at 27 C: iref pin 1.18 V,
+loop-probe current 1 uA, vb1 0.40 V after 30 ns). Written
+``iref_ref ref_d 0 200u`` in every bench, the operating point converges at
+-40, 27 and 85 C with vb1 at 1.167, 1.117 and 1.069 V and vbp one Vbe under
+vdd (1.91, 1.88, 1.85 V).
+
+5.2 Start-up noise cut the pinned step every 5 ps
+--------------------------------------------------
+
+trrandom sets a breakpoint at every sample, and ngspice restarts at a tenth
+of the step after each one. With 1 ps samples a 3 ns run of the oscillator
+took 21005 points and 45 s; with no noise source it took 12008 points and
+26 s (same deck, tt, 0.25 ps pinned step). The start-up noise is now a
+seeded piecewise-linear source over an 8 ns window around core enable,
+written by benches/startup_noise.py with the same density, so the rest of
+the run keeps the pinned step without breakpoints.
 
 5.3 The device-voltage probes measured nothing
 -----------------------------------------------
@@ -250,3 +289,74 @@ noise corners while the helper is slewing the centre tap, and a different
 step only moves it. The figures at tt and ss_cold stay missing until the
 helper's start-up, or the noise source's corners, are changed; the rows
 are in signoff/pending.
+
+5.8 Source corners that the pinned grid reached a hair short
+-------------------------------------------------------------
+
+In the CI run of commit 40c2e5d, 7 of the 12 system runs stopped at 65 or
+90 ns, both rising clock edges, with "Timestep too small" and a step of
+6e-25 s, each naming a different npn13G2. Run again at tt, band 1, vtune
+1.2 V (system bench, 2.5 and 2.625 V), both stopped at 65 ns, with the last
+time point 5.3e-21 s short of the edge. With the clock alone as a tanh
+source, the same two runs stopped at 2.6 ns, the corner of the en ramp,
+5e-23 s short of it. After a breakpoint ngspice restarts at a tenth of the
+step and doubles it back to the pinned step, 1.5 steps on, as the raw file
+shows. The last breakpoint before 2.6 ns was an event at 1.31192 ns, 2683.5
+steps earlier, so the grid met the corner within rounding. The clock, rst_n and en of the system, cycle and
+powerdown benches are now behavioural sources with tanh edges (50 ps
+10-to-90% on the clock, 40 ps on the controls), which set no breakpoints,
+and both runs went through (system bench, tt, band 1, vtune 1.2 V, on the
+blocks of commit 40c2e5d). The sequencer's input bridge delay is 13 ps, so
+that no sum of bridge and flop delays is a whole number of 0.48 ps steps.
+
+5.9 The power-down bench waited for ever after a reset
+-------------------------------------------------------
+
+In the same CI run the powerdown bench at ff_hot and 2.5 V had not finished
+after 10 minutes. Its ngspice process was asleep on a futex. The bench ran
+three transients with reset between them, and after a reset the
+co-simulation prints "This VVP simulation has already run and can not be
+reused", comes up with no ports, and the third transient then waited on it.
+At 2.625 V the same deck happened to finish. The bench is now one transient:
+both supplies ramp from 0 V in 1 us, fall to 0 V, ramp again in 10 us, and
+the current is taken over the last 200 ns.
+
+5.10 Sequencer buffer cells cost a fifth of every point
+--------------------------------------------------------
+
+The sequencer's view held four sg13g2_buf_1 input cells and an sg13g2_buf_2
+on ready, 20 of the 65 MOS that every point of a whole-circuit run
+evaluates, at about 10 us an iteration each. The bridges now sense the pins
+directly, ready leaves from the output bridge, and only the cells that
+drive analog gates (bias_en, core_en, buf_en, band_q) stay.
+
+6 Layout
+========
+
+6.1 Core wiring against the tank's margin
+------------------------------------------
+
+The core was first drawn with C1 as two stacked 23 um units, whose plate fed
+from one end came to 2.4 pH a side by hand. As a 2 by 2 block of 16.27 um
+units it comes to 1.08 pH. Summed plainly, the drawn tank connections are
+5.0 to 5.3 pH a side (tank plate 1.08, link to the tuning network 2.26, C1 to
+C2 1.70 to 1.97 pH, spice/vco24_core_wiring.inc). Weighted by the share of
+tank capacitance that each carries, a hand estimate gives 1.0 to 1.1 pH. The
+tuning bench at tt and both temperature ends, with the extracted core and
+the wiring include, moved the band 1.8 to 2.2% down against the schematic
+core with its old wire loads (22.660 to 22.259 GHz at the bottom and 25.955
+to 25.378 GHz at the top, -40 C), which is 1.8 to 2.3 pH a side with the
+extracted capacitance included. ltank was reduced from 50 to 48 pH.
+
+6.2 Drawing traps of the kit
+----------------------------
+
+Run under the kit's Python, the SG13_dev library was not registered and the
+npn13G2 PCell came back empty, so layout/npn13g2_nx8.py runs in klayout -zz
+with KLAYOUT_PATH at the kit's klayout folder. The first DRC gave 45 TV1.d
+errors at C2's TopVia1, because Magic paints cuts to the edge of the via
+area while the deck wants TopMetal1 0.42 um past them. Every via area is
+now painted 0.35 um inside its TopMetal1. LVS failed on the cparasitic wire
+loads of the schematic, which are ideal elements, so the drawn core has
+none. Magic is run with stdin closed, so that a script error ends it rather
+than leaving it at its prompt.
