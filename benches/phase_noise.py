@@ -26,6 +26,7 @@ figure is an estimate and says so. At both bands and both tuning ends:
 Each printed figure is the worst of the four points."""
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -51,14 +52,20 @@ SWEEP = [round(0.1 * k, 1) for k in range(13)]
 PORTS = ["tank_p", "emit_p", "tank_n", "emit_n"]
 # The core's own tank pins, behind the drawn tank line, carry C1.
 CORE_PORTS = ["tank_p_core", "emit_p", "tank_n_core", "emit_n"]
+SIBLINGS = ["vco24_core", "vco24_tune", "vco24_ind", "vco24_bias", "vco24_buffer"]
+# The bias cell's running levels at tt. Without them the running operating
+# point failed in 2 of the 10 mismatch samples, on the replica.
+RUNNING_NODESET = (".nodeset v(xbias.base)=1.80 v(xbias.gate2)=1.44 v(xbias.pgate)=1.47 v(xbias.mdrain)=0.75"
+                   " v(xbias.xnode)=1.08 v(xbias.replica_e)=0.33 v(xbias.sink)=1.52 v(xbias.bfeed)=2.12"
+                   " v(xbias.upfeed)=2.43")
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def deck(title, circuit, body, klu=False):
-    lines = [title, circuit] + ([".option klu"] if klu else []) + list(body)
+def deck(title, circuit, body):
+    lines = [title, circuit] + list(body)
     return "\n".join(lines) + "\n.end\n"
 
 
@@ -70,11 +77,14 @@ def transient(folder, circuit, tag, stop=TRAN_STOP, span=FINAL_SPAN):
     drift between the two halves of that span needs a span of two windows."""
     body = [
         "ikick tank_n tank_p pulse(0 30m 50p 2p 2p 8p 1)",
+        RUNNING_NODESET,
         ".control", "set num_threads=1",
         f"tran {STEP:g} {stop:g} 0 {STEP:g}",
         f"write tran_{tag}.raw v(tank_p) v(tank_n) v(vb1) l.xind.le_p#branch l.xind.le_n#branch",
         ".endc"]
-    run(folder, f"tran_{tag}", deck(f"phase noise transient {tag}", circuit, body, klu=True))
+    # No KLU: with it the running operating point failed at tt, 27 C, and in
+    # every mismatch sample, and the transients take no longer without it.
+    run(folder, f"tran_{tag}", deck(f"phase noise transient {tag}", circuit, body))
     record = waves.read_raw(folder / f"tran_{tag}.raw")
     time = record["time"]
     tank = record["v(tank_p)"] - record["v(tank_n)"]
@@ -225,12 +235,21 @@ def node_noise(folder, circuit, tag, node):
 
 # ---------------------------------------------------------------- bench
 
+def siblings(netlist):
+    """Schematics of the oscillator's blocks that the netlist lacks, as when
+    a configuration lists the drawn core alone."""
+    text = pathlib.Path(netlist).read_text()
+    return [HERE.parent / "spice" / f"{name}.sp" for name in SIBLINGS
+            if not re.search(rf"(?im)^\s*\.subckt\s+{name}\s", text)]
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    base = "\n".join([f".include {header}", f".include {netlist}",
-                      f".include {HERE.parent / 'spice' / 'vco24_core_wiring.inc'}",
-                      f".include {HERE / 'oscillator.inc'}"])
+    base = "\n".join([f".include {header}", f".include {netlist}"]
+                     + [f".include {path}" for path in siblings(netlist)]
+                     + [f".include {HERE.parent / 'spice' / 'vco24_core_wiring.inc'}",
+                        f".include {HERE / 'oscillator.inc'}"])
 
     def circuit(band, vtune, iref=IREF):
         return base + f"\n.param band={band} vtune={vtune} iref_set={iref:g}"

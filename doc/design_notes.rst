@@ -330,6 +330,29 @@ evaluates, at about 10 us an iteration each. The bridges now sense the pins
 directly, ready leaves from the output bridge, and only the cells that
 drive analog gates (bias_en, core_en, buf_en, band_q) stay.
 
+5.11 KLU failed the oscillator's running operating point
+-----------------------------------------------------------
+
+In the sign-off run of commit 079df0e the phase-noise bench gave no figure
+in any of its 10 mismatch samples, nor at ss_cold and -40 C, and the drawn
+core's own configuration none at tt: the running operating point of the
+first kicked transient failed on the bias cell's replica after gmin and
+source stepping. The same deck converged without KLU (tt, 27 C). Without
+KLU 8 of the 10 samples converged, and a nodeset of the bias cell's running
+levels brought in the other two (samples 5 and 9, transient decks of that
+run). The phase-noise transients now run without KLU and with that
+nodeset, and take no longer. The whole circuit's power-down operating point
+at ss_cold and 2.625 V fails in the same way on the replica (system bench),
+so hbt_voltage and thin_oxide_voltage have no figure there.
+
+5.12 The crossings were not run
+-------------------------------
+
+make crossings runs each block's shortest bench at the four crossing
+corners through benches/crossings.toml. It was not run for this landing,
+because the sign-off runs took the machine's time, so no crossing result is
+recorded yet.
+
 6 Layout
 ========
 
@@ -360,3 +383,27 @@ now painted 0.35 um inside its TopMetal1. LVS failed on the cparasitic wire
 loads of the schematic, which are ideal elements, so the drawn core has
 none. Magic is run with stdin closed, so that a script error ends it rather
 than leaving it at its prompt.
+
+6.3 First drawing of the tuning network
+---------------------------------------
+
+layout/vco24_tune.tcl draws the network below the core's tank edge, mirrored
+about the core's axis, with zero DRC errors and an LVS match against the
+network without its estimated wire loads. Four traps were met. With the
+lower gate row removed the generator put the ring's pSD within 0.3 um of
+the gate ends (pSD.i, pSD.j), so both gate rows are drawn Metal1 only. The
+Metal2 on the strips then reached within 0.1 um of the gate pad and merged
+vtune with the varactor gate in LVS, so the strips carry Metal2 over 70% of
+their length. Magic writes rhigh without nSD, so the script adds it after
+gds write, as EXTBlock is added for rppd. With both switch buses under
+every row, sw_p and sw_n coupled by 195 fF, which opposite exits and shared
+buses brought to 80 fF.
+
+The drawing is not part of the build yet. Its extraction keeps each of the
+396 MOS fingers as a device, which made a 1 ns tuning run 8 times slower
+(6.0 against 0.75 ms an iteration), and the drawn internal wiring is large:
+20 pH through each band capacitor to the switch and 25 pH on vtune, by hand
+from the drawing. Inserted into a copy of the schematic network, it moved
+the low band's bottom from 23.02 to 22.41 GHz and the high band's top from
+26.37 to 26.17 GHz (tt, scratch deck, not a committed bench). The core's
+97 um tank pin pitch sets most of those lengths.

@@ -89,9 +89,8 @@ unless it says otherwise.
      - major
      - KLU for transients, only needed nodes saved, faults aimed at short
        benches.
-     - CPU time of each bench at tt and of the whole CI run in the README:
-       116 minutes on 8 cores and 756 minutes of CPU, 538 of them in the 17
-       system runs, so the budget is still missed (open).
+     - CPU time of each bench and of the whole sign-off run in the README
+       (R22, R27).
    * - R8
      - In power-down the outside source kept pushing 200 uA into iref.
      - major
@@ -101,8 +100,9 @@ unless it says otherwise.
      - At core enable vb1 kicks the AC-coupled varactor gates; mid-tune has
        the steepest slope and no locked row tests it.
      - minor
-     - Varactor gate bias taken from a divider of vb1, so the gates move
-       with the tank's DC level.
+     - Varactor gate bias taken from a divider of vb1 in the first cut; the
+       second cut biases the gates from dividers of vdd_dig switched on with
+       vb1 (R28).
      - project rows startup_midtune_frequency and startup_midtune_amplitude:
        system bench at ss_cold, both bands, vtune 0.6 V.
    * - R10
@@ -119,26 +119,29 @@ unless it says otherwise.
      - blocking
      - vb2 is discharged actively to its keeper level, and the cascode nodes
        have keepers of their own.
-     - project row hbt_voltage_cycle: cycle bench (enable, 300 ns off, enable
-       again) at 2.625 V taking vce_peak_v over the whole run. 1.445 V at
-       ff_hot; at tt and ss_cold the run stops after the first core enable
-       (open, in signoff/pending).
+     - project row hbt_voltage_cycle: cycle bench at 2.625 V, band 1, vtune
+       1.2 V, taking vce_peak_v over the whole run. Open: Q2 exceeds 1.5 V
+       after enable and after turn-off (design notes 3.3 and 3.4).
    * - S2
      - No figure checked the thin-oxide voltage; the wake-up step could put
        1.5 V on a varactor gate.
      - major
-     - Varactor gates biased at 0.7 vb1 and moving with it.
-     - project row thin_oxide_voltage: cycle bench with vdd_dig at 1.32 V,
-       peak voltage between any two terminals of every thin-oxide MOS of the
-       macro's own blocks. The case holds for the band switch, 1.41 V from
-       gate to drain at ff_hot (open, in signoff/pending).
+     - Varactor gates biased from dividers that rest at 0 V in power-down
+       and tilt down as vtune rises.
+     - project rows thin_oxide_voltage (system bench) and
+       thin_oxide_voltage_cycle (cycle bench with vdd_dig at 1.32 V), peak
+       voltage between any two terminals of every thin-oxide MOS of the
+       macro's own blocks. Open: the varactor gate's crest at ff_hot in the
+       high band (design notes 2.2).
    * - S3
      - Capacitance-only extraction omits the wiring inductance of the drawn
        core, which moves the 50 pH tank out of band.
      - major
      - Wiring inductance and resistance estimated from the drawn lengths and
        placed in series with each branch in every core deck.
-     - not built yet: the core is not drawn; listed in signoff/pending.
+     - the drawn core's wiring include in every deck that holds the core
+       (spice/vco24.sp, benches/oscillator.inc); the tuning network is not
+       drawn yet (signoff/pending).
    * - R2 (revised)
      - Reading V01 as Q1's base-emitter fundamental made equation (1) about 11
        dB pessimistic, where the paper names V01 the tank swing.

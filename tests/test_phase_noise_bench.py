@@ -80,5 +80,21 @@ class BenchRuns(unittest.TestCase):
             bench.port_noise(self.path, self.lossy_lc(500), "lc", 24e9, "c3")
 
 
+class Siblings(unittest.TestCase):
+
+    def test_missing_blocks_come_from_the_schematics(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "cells.spice"
+            path.write_text(".SUBCKT vco24_core a b\n.ends\n.subckt vco24_ind a b\n.ends\n")
+            names = sorted(found.name for found in bench.siblings(path))
+            self.assertEqual(names, ["vco24_bias.sp", "vco24_buffer.sp", "vco24_tune.sp"])
+            path.write_text("".join(f".subckt {name} a b\n.ends\n" for name in bench.SIBLINGS))
+            self.assertEqual(bench.siblings(path), [])
+
+    def test_missing_netlist_fails(self):
+        with self.assertRaises(OSError):
+            bench.siblings(pathlib.Path("/nonexistent/cells.spice"))
+
+
 if __name__ == "__main__":
     unittest.main()

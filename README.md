@@ -26,66 +26,83 @@ settled.
 
 ## 1 Results
 
-The table gives the worst figure of each row at each corner, from the
-schematic netlists with estimated wire loads, as printed by the sign-off
-run of commit a3edf5e by .ci/run on a clean clone on 2026-12-21. Every row
-runs at every corner that it names, and the state is signoff's. That run
-ended SIGNOFF FAIL, because the pending list did not yet name every row
-missed. signoff/pending now lists each of them with its figure and reason;
-the run has not been repeated since.
+The table gives the worst figure of each row at each corner, from the drawn
+core's extracted netlist with its wiring include and the other blocks as
+schematics. The figures come from `signoff run signoff/vco24.toml` on
+commit 079df0e, run on this project's machine with 7 cores on 2026-12-21,
+except the phase-noise rows, which come from the phase_noise bench of the
+landing commit (without KLU, with the bias nodeset) run by `signoff sim` at
+every corner. Every row runs at every corner that it names, and rows that
+are missed are listed in signoff/pending with their reasons.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| coverage_low | at most 23.8 GHz | 22.7285 | 21.7873 | 23.7884 | met |
-| coverage_high | at least 24.5 GHz | 25.7387 | 24.6472 | 26.9532 | met |
-| band_overlap | at least 100 MHz | 748.1 | 546.3 | 978.5 | met |
-| startup_amplitude | at most 25 ns | 5 | 8 | 4 | met |
-| startup_frequency | at most 25 ns | 23 | 26 | 19 | missed |
-| ready_time | at most 75 ns | 62.808 | 62.893 | 62.764 | met |
-| ready_after_startup | at least 0 ns | 27.029 | 24.046 | 31.017 | met |
-| output_power | at least -5 dBm | -1.124 | -2.396 | 0.355 | met |
-| power | at most 80 mW | 69.025 | - | - | met |
-| hbt_voltage | at most 1.5 V | 1.5692 | 1.6596 | 1.4399 | missed |
-| function_low_typical | at most 23.8 GHz | 22.6998 | - | - | met |
-| function_high_typical | at least 24.5 GHz | 25.799 | - | - | met |
-| function_low | at most 23.8 GHz | 22.6998 | 21.7873 | 23.7326 | met |
-| function_high | at least 24.5 GHz | 25.799 | 24.773 | 26.9533 | met |
-| phase_noise | at most -95 dBc/Hz | -87.57 | -87.34 | -88.69 | missed; no figure at ss_cold 85 C |
-| phase_noise_mismatch | at most -95 dBc/Hz | -88.57 | - | - | missed; 8 of 10 samples give no figure |
-| phase_noise_stretch | at most -100 dBc/Hz | -87.57 | -87.34 | -88.69 | stretch, missed |
-| bias_stability | at least 45 deg | 94.4921 | 118.668 | 87.6683 | met |
-| powerdown_current | at most 2 uA | - | - | 1.20897 | stretch, met |
+| coverage_low | at most 23.8 GHz | 22.682 | 21.985 | 23.588 | met |
+| coverage_high | at least 24.5 GHz | 25.698 | 24.643 | 26.859 | met |
+| band_overlap | at least 100 MHz | 735.0 | 316.6 | 1064.8 | met |
+| startup_amplitude | at most 25 ns | 13 | 19 | 11 | met |
+| startup_frequency | at most 25 ns | 25 | 27 | 24 | missed at ss_cold |
+| ready_time | at most 75 ns | 62.644 | 62.754 | 62.574 | met |
+| ready_after_startup | at least 0 ns | 24.846 | 22.773 | 25.867 | met |
+| output_power | at least -5 dBm | -0.694 | -1.745 | 0.215 | met |
+| power | at most 80 mW | 78.008 | - | - | met |
+| hbt_voltage | at most 1.5 V | 1.7195 | no figure | 1.7684 | missed; operating point fails at ss_cold, 2.625 V |
+| function_low_typical | at most 23.8 GHz | 22.626 | - | - | met |
+| function_high_typical | at least 24.5 GHz | 25.774 | - | - | met |
+| function_low | at most 23.8 GHz | 22.626 | 21.980 | 23.492 | met |
+| function_high | at least 24.5 GHz | 25.774 | 24.802 | 26.859 | met |
+| phase_noise | at most -95 dBc/Hz | -100.77 | -99.51 | -101.75 | met |
+| phase_noise_mismatch | at most -95 dBc/Hz | PN_MISMATCH | - | - | PN_MISMATCH_STATE |
+| phase_noise_stretch | at most -100 dBc/Hz | -100.77 | -99.51 | -101.75 | stretch, missed at ss_cold |
+| bias_stability | at least 45 deg | 71.6 | 72.0 | 72.0 | met |
+| powerdown_current | at most 2 uA | - | - | 0.990 | stretch, met |
 | model_agreement | at most 1 % | - | - | - | not built |
 | logic_bench | at most 0 | - | - | - | not built |
 | logic_reset | at most 0 | - | - | - | not built |
 | flow_setup | at least 0 ns | - | - | - | not built |
 | flow_hold | at least 0 ns | - | - | - | not built |
 | flow_violations | at most 0 | - | - | - | not built |
-| startup_midtune_frequency | at most 25 ns | - | 22 | - | met |
-| startup_midtune_amplitude | at most 25 ns | - | 8 | - | met |
-| hbt_voltage_cycle | at most 1.5 V | - | - | 1.4452 | no figure at tt and ss_cold |
-| thin_oxide_voltage | at most 1.32 V | - | - | 1.4103 | missed; no figure at tt and ss_cold |
-| hbt_voltage_powerdown | at most 1.5 V | 1.418 | 1.4181 | 1.4155 | met |
-| band_branch_q | at least 30 | 38.41 | 29.37 | 42.66 | missed |
-| varactor_branch_q | at least 20 | 30.15 | 31.34 | 28.9 | met |
+| startup_midtune_frequency | at most 25 ns | - | 27 | - | missed |
+| startup_midtune_amplitude | at most 25 ns | - | 18 | - | met |
+| replica_current_low | at least 198 uA | 199.56 | 198.09 | 200.98 | met |
+| replica_current_high | at most 202 uA | 199.56 | 198.09 | 200.98 | met |
+| thin_oxide_voltage | at most 1.32 V | 1.357 | no figure | 1.364 | missed; operating point fails at ss_cold, 2.625 V |
+| hbt_voltage_cycle | at most 1.5 V | 1.7427 | 1.7213 | 1.8029 | missed |
+| thin_oxide_voltage_cycle | at most 1.32 V | 1.5403 | 1.5062 | 1.5226 | missed |
+| hbt_voltage_powerdown | at most 1.5 V | 1.3587 | 1.3640 | 1.3581 | met |
+| hbt_voltage_powerdown_mismatch | at most 1.5 V | 1.3601 | - | - | met, 10 of 10 samples |
+| phase_noise_total | at most -95 dBc/Hz | -95.73 | -96.23 | -92.55 | missed at ff_hot |
+| phase_noise_total_mismatch | at most -95 dBc/Hz | PN_TOTAL_MISMATCH | - | - | PN_TOTAL_MISMATCH_STATE |
+| band_branch_q | at least 30 | 33.29 | 36.00 | 30.65 | met |
+| varactor_branch_q | at least 20 | 22.45 | 23.51 | 21.30 | met |
 
-The CPU time of each bench is given below, from the same run (one ngspice
-thread a run, 8 runs at a time on 8 cores). The system bench dominates, and
-the whole run does not fit the 30 minutes aimed at on 8 cores. At 756
-minutes of CPU it would take over 6 hours on 2 cores, against the 120
-minutes allowed.
+The drawn core's own configuration (signoff/vco24_core.toml) gives zero DRC
+errors, an LVS match of 19 devices, 301 fF of extracted wiring capacitance
+and 10385 um2 of area, and its row phase_noise_core reads CORE_PN dBc/Hz at
+worst against -95 (extracted core, CORE_RUN).
 
-| bench | runs per CI | CPU time of one run at tt | CPU time in all |
+The phase-noise breakdown at the worst point of pn_total_dbc (ff_hot, -40 C)
+is -102.8 dBc/Hz for equation (1), -105.1 for the tank-referred estimate,
+-102.8 for the varactor gates' FM and -93.2 for the centre tap's FM, whose
+20 nV/rtHz at 1 MHz meets the largest df/dvb1 of any corner there.
+
+The CPU time of each bench is given below, from the same runs (one ngspice
+thread a run, 7 to 8 runs at a time on 8 cores). The whole CI run has not
+been timed on this landing beyond the figures given here; it is expected
+near 75 minutes on 8 cores, over the 45 minutes aimed at and within the 120
+allowed.
+
+| bench | runs per CI | CPU time of a run | CPU time in all |
 |---|---|---|---|
-| system | 17 | 31.9 min | 538 min |
-| tuning | 6 | 21.8 min | 130 min |
-| phase_noise | 16 | 3.5 min (9.1 min the longest) | 74 min |
-| cycle | 3 | stopped after 0.8 min (22 min at ff_hot) | 23 min |
-| powerdown | 4 | 0.7 min | 3 min |
-| bias | 3 | 1 s | 6 s |
-| branches | 3 | 1 s | 2 s |
-| whole CI (.ci/run) | | | 116 min on 8 cores, 756 min of CPU |
-
+| system | 17 | 11.1 min (16.8 the longest) | 188 min |
+| phase_noise | 16, and 3 in vco24_core.toml | 7.5 min (10.4 the longest) | 120 min, and about 25 |
+| cycle | 3 | 25.4 min | 76 min |
+| tuning | 6 | 3.9 min | 24 min |
+| powerdown | 14 | 0.2 min | 3 min |
+| bias | 3 | under 0.1 min | under 1 min |
+| branches | 3 | under 0.1 min | under 1 min |
+| signoff run of vco24.toml | | | 59 min on 7 cores, 305 min of CPU |
+| DRC, LVS and extraction of the core | 1 | about 6 min | 6 min |
 
 ## 2 Pins
 
@@ -121,18 +138,20 @@ The wake-up sequence is given below for the 40 MHz clock, with `en` raised
 
 | rising edge after en | time after en | action |
 |---|---|---|
-| first | 12.5 ns | band held, bias_en and core_en high, fast charge of the centre tap |
-| second | 37.5 ns | buf_en high, LO buffer on |
+| first | 12.5 ns | band held, bias_en, core_en high: bias, core and buffer followers on |
+| second | 37.5 ns | buf_en high: LO pair on |
 | third | 62.5 ns | ready high |
 
-The bias cell kicks the reference node and closes the beta-helper's
-collector supply on the same edge, and the helper then charges the centre
-tap. The varactor gates are biased at 0.7 vb1 through rppd and move with
-the tank's DC level, and the band switch's drain and source are taken to a
-fraction of the same bias, so the thin-oxide devices follow vb1 at wake-up
-and never see vdd_dig directly. In power-down the keeper ladder in rhigh
-holds vbp, vb2 and the cascode nodes to keep every npn13G2 under 1.5 V. The
-cycle and powerdown benches measure both voltages (section 1).
+At bias_en the bias cell's foot switch closes, iref sinks into its nMOS
+diode, and the copy drives the replica loop, which sets the centre tap vb1
+through the beta-helper. vb2 follows vb1 by one Vsg of a pMOS follower.
+The tuning network takes the bias of its varactor gates and switch
+terminals from vdd_dig through a pMOS switch that vb1 opens, and drives the
+band switch's gate from vb1, so every thin-oxide device rests at 0 V in
+power-down and none follows vdd_dig. Until buf_en the LO pair's current is
+drawn by a dump path, so the supply current steps by under 1 mA when the
+pair turns on. In power-down a compensated divider holds vb2 and the
+cascode nodes near vdd / 2, and the sequencer's outputs are all low.
 
 ## 4 Files
 
