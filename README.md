@@ -52,7 +52,7 @@ are missed are listed in signoff/pending with their reasons.
 | function_low | at most 23.8 GHz | 22.626 | 21.980 | 23.492 | met |
 | function_high | at least 24.5 GHz | 25.774 | 24.802 | 26.859 | met |
 | phase_noise | at most -95 dBc/Hz | -100.77 | -99.51 | -101.75 | met |
-| phase_noise_mismatch | at most -95 dBc/Hz | PN_MISMATCH | - | - | PN_MISMATCH_STATE |
+| phase_noise_mismatch | at most -95 dBc/Hz | -101.76 | - | - | 8 of 10 samples give a figure, all met |
 | phase_noise_stretch | at most -100 dBc/Hz | -100.77 | -99.51 | -101.75 | stretch, missed at ss_cold |
 | bias_stability | at least 45 deg | 71.6 | 72.0 | 72.0 | met |
 | powerdown_current | at most 2 uA | - | - | 0.990 | stretch, met |
@@ -72,14 +72,15 @@ are missed are listed in signoff/pending with their reasons.
 | hbt_voltage_powerdown | at most 1.5 V | 1.3587 | 1.3640 | 1.3581 | met |
 | hbt_voltage_powerdown_mismatch | at most 1.5 V | 1.3601 | - | - | met, 10 of 10 samples |
 | phase_noise_total | at most -95 dBc/Hz | -95.73 | -96.23 | -92.55 | missed at ff_hot |
-| phase_noise_total_mismatch | at most -95 dBc/Hz | PN_TOTAL_MISMATCH | - | - | PN_TOTAL_MISMATCH_STATE |
+| phase_noise_total_mismatch | at most -95 dBc/Hz | -97.02 | - | - | 8 of 10 samples give a figure, all met |
 | band_branch_q | at least 30 | 33.29 | 36.00 | 30.65 | met |
 | varactor_branch_q | at least 20 | 22.45 | 23.51 | 21.30 | met |
 
 The drawn core's own configuration (signoff/vco24_core.toml) gives zero DRC
 errors, an LVS match of 19 devices, 301 fF of extracted wiring capacitance
-and 10385 um2 of area, and its row phase_noise_core reads CORE_PN dBc/Hz at
-worst against -95 (extracted core, CORE_RUN).
+and 10385 um2 of area, and its row phase_noise_core reads -101.52 dBc/Hz at
+worst (ss_cold) against -95, with -101.96 at tt and -101.75 at ff_hot. That
+run ended SIGNOFF PASS (extracted core, signoff run on the landing commit).
 
 The phase-noise breakdown at the worst point of pn_total_dbc (ff_hot, -40 C)
 is -102.8 dBc/Hz for equation (1), -105.1 for the tank-referred estimate,
