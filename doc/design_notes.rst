@@ -66,44 +66,43 @@ branches bench then gives 33.3, 36.0 and 30.7 at tt, ss_cold and ff_hot.
 2.2 Varactor gate crest over 1.32 V at ff_hot
 ---------------------------------------------
 
-With the second-cut bias cell, the high band at vtune 1.2 V put +0.68 and
--0.53 V of swing on a gate biased at 0.786 V, and gate to bulk reached
-1.468 V running, 1.636 V during start-up and 1.583 V at core disable
-(design deck startup.sp, ff_hot). vtune spans 1.2 V, so a gate centred near
-0.52 V is the only one that keeps the crest under 1.32 V at both tuning
-ends, while the low band's bottom edge at ff_hot needs the gate near 0.79 V
-at vtune 0. A bias of 0.5 vdd_dig for every vtune moved that edge from
-23.59 to 23.99 GHz (ff_hot, -40 C), over the 23.8 GHz limit. The gates now
-hang from a shared node that an sg13_hv_nmos gated by vtune pulls down as
-vtune rises, which lowered the running stress to 1.23 V in the same deck.
-The start-up and disable peaks follow the 0.4 V overshoot of vb1 at core
-enable, and mid-tune (vtune 0.6 V) still reaches 1.39 V running, so the
-oxide row stays open.
+With a fixed gate bias near 0.65 vdd_dig, the high band at vtune 1.2 V
+puts about 1.2 V of swing, peak to peak, on each varactor gate at ff_hot.
+vtune spans 1.2 V, so a gate centred near 0.52 V is the only one that keeps
+the crest under 1.32 V at both tuning ends, while the low band's bottom
+edge at ff_hot needs the gate near 0.79 V at vtune 0. Three attempts were
+made: a bias of 0.5 vdd_dig for every vtune, which put the low band's
+bottom at ff_hot over the 23.8 GHz limit; a tilt with the off switch's gate
+held by a resistor, which let that gate ride up (2.4); and the present
+tilt, in which the gates hang from a shared node that an sg13_hv_nmos gated
+by vtune pulls down as vtune rises. With the drawn core the gate-to-bulk
+peak is still 1.27 to 1.52 V at ff_hot (design deck startup.sp), because
+the gates follow the 0.4 V overshoot of vb1 at core enable and the jump of
+the tank level at core disable, and mid-tune is over the limit while
+running. The oxide rows stay open.
 
 2.3 The switch-gate pull-up loaded the centre tap
 --------------------------------------------------
 
-A 1.8 kohm pull-up from vb1 to the switch gate draws vb1 / R in the high
-band. At ss_cold and -40 C it lowered the tank swing from 0.45 to 0.28 V
-and the high band's bottom from 23.17 to 22.95 GHz (design deck tuning.sp).
-At 4.3 kohm vb1 settled in 35 ns rather than 27 ns (startup.sp, ss_cold).
-The pull-up is now 10 kohm.
+A pull-up from vb1 to the switch gate draws vb1 / R in the high band. At
+1.8 kohm it lowered the tank swing and the high band's bottom at ss_cold,
+and at 4.3 kohm vb1 settled in 35 ns rather than 27 ns (design deck
+startup.sp, ss_cold). The pull-up is now 10 kohm.
 
 2.4 A weakly held off-switch gate rides up
 ------------------------------------------
 
-With a 7.8 kohm pull-down, the off switch's gate rose to 0.41 V during
-start-up and decayed over about 5 ns, as the swing reached it through the
-switch's gate-drain capacitance (startup.sp, tt). The off gate is now held
-by a 100 um sg13_hv_nmos.
+With a 7.8 kohm pull-down, the off switch's gate rode up during start-up
+and decayed over about 5 ns, as the swing reached it through the switch's
+gate-drain capacitance. The off gate is now held by a 100 um sg13_hv_nmos.
 
 2.5 The tilt lowers the top edge at ss_cold
 -------------------------------------------
 
 At vtune 1.2 V a gate near 0.45 V brings the varactor near accumulation at
-ss_cold, which adds capacitance, and the top edge at 85 C fell from 24.719
-to 24.644 GHz (tuning.sp with the drawn core), under the 24.67 GHz design
-target, though above the 24.5 GHz limit. A tilt device that starts later
+ss_cold, which adds capacitance, and the top edge at 85 C is 24.643 GHz
+(tuning bench, drawn core), under the 24.67 GHz design target, though above
+the 24.5 GHz limit. A tilt device that starts later
 (an sg13_lv_nmos with a source resistor) is the next step; it would raise
 the tuning slope by about 20%.
 
@@ -112,10 +111,9 @@ the tuning slope by about 20%.
 
 With 1.2 kohm seen from each gate, the varactor-branch Q at ff_hot and
 vtune 1.2 V was 19.8 (branches bench), and 1.3 kohm gives 21.3. The gate
-resistors set most of the gate-bias noise: 3.25 nV/rtHz at 1 MHz with the
-1.23 kohm dividers and 3.53 nV/rtHz with the shared 200 ohm feed and the
-1.3 kohm gates (design deck fm.sp, tt), against 2.6 nV/rtHz at the steepest
-slope of 3.7 GHz/V. Neither a lower resistance (Q) nor a filter (settling
+resistors set most of the gate-bias noise: 3.53 nV/rtHz at 1 MHz with the
+shared 200 ohm feed and the 1.3 kohm gates (design deck fm.sp, tt), against
+2.6 nV/rtHz at the steepest slope of 3.7 GHz/V. Neither a lower resistance (Q) nor a filter (settling
 within 20 ns) is open, so pn_fm_dbc stays near -100 dBc/Hz.
 
 3 Bias and power-down
@@ -163,9 +161,9 @@ reached 2.16 V. The helper's base switch is gated by foot, which rises at
 only about 0.3 V/ns as the pin current charges it, so the base is fed for
 about 4 ns after turn-off and then rests one threshold above xnode. The
 helper keeps carrying the centre tap's load out of vb2, and the tap and the
-cascode nodes follow. Coupling vb2 to vb1 at 0.7 of its step kept vb2 at
-1.25 V at ss_cold in a trial netlist, which also stopped one transient at
-tt, so it was not taken. The turn-off rows stay open.
+cascode nodes follow. Coupling vb2 to vb1 at 0.7 of its step kept vb2 up in
+a trial netlist, which also stopped one transient at tt, so it was not
+taken. The turn-off rows stay open.
 
 3.4 The follower pulls vb2 down at enable
 -----------------------------------------
@@ -173,15 +171,15 @@ tt, so it was not taken. The turn-off rows stay open.
 xm_fswitch closes at the enable edge while gate2 still sits at vb1, and
 xm_follow then pulls vb2 from the tap (1.31 V) to 1.11 V within 0.5 ns. Q1
 turns on with vb2 - vb1 near 0.9 V, and Q2 reaches 1.70 V (turnoff.sp, tt,
-2.625 V). A 1 pF capacitor from bias_en to gate2 lifts gate2 at the edge
-and brought Q2 to 1.61 V at the first enable in a trial, still over the
-limit. Keeping the follower on through turn-off failed, because gate2 falls
-to vb1 within 5 ns once pgate rises and Q2 then reaches 1.77 V. Kicks from
-bias_en onto the helper's base are undone within 2 ns by its 4 kohm feed,
-and a kick onto xnode drives the replica to 2.0 V. Q1 also peaks at 1.50 to
-1.57 V while running at tt and 2.625 V in the high band at vtune 1.2 V,
-whatever the bias does, which only a larger vb2 - vb1 in the core would
-change.
+2.625 V). Five attempts on the bias cell were made in trial netlists, none
+of which met the limit: a 1 pF capacitor from bias_en to gate2, which lifts
+gate2 at the edge; keeping the follower on through turn-off, which fails
+because gate2 falls to vb1 within 5 ns once pgate rises; kicks from bias_en
+onto the helper's base, which its 4 kohm feed undoes within 2 ns; a kick
+onto xnode, which overdrives the replica; and a 10.7 kohm base feed, which
+slows vb1's rise past 15 ns. Q1 also comes near the limit while simply
+running at 2.625 V in the high band, which only a larger vb2 - vb1 in the
+core would change.
 
 4 LO buffer
 ===========
@@ -400,10 +398,8 @@ every row, sw_p and sw_n coupled by 195 fF, which opposite exits and shared
 buses brought to 80 fF.
 
 The drawing is not part of the build yet. Its extraction keeps each of the
-396 MOS fingers as a device, which made a 1 ns tuning run 8 times slower
-(6.0 against 0.75 ms an iteration), and the drawn internal wiring is large:
-20 pH through each band capacitor to the switch and 25 pH on vtune, by hand
-from the drawing. Inserted into a copy of the schematic network, it moved
-the low band's bottom from 23.02 to 22.41 GHz and the high band's top from
-26.37 to 26.17 GHz (tt, scratch deck, not a committed bench). The core's
-97 um tank pin pitch sets most of those lengths.
+396 MOS fingers as a device, which made a tuning run about 8 times slower,
+and the drawn internal wiring is large: 20 pH through each band capacitor
+to the switch and 25 pH on vtune, by hand from the drawing, enough to move
+the low band by several hundred MHz. The core's 97 um tank pin pitch sets
+most of those lengths.
