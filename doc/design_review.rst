@@ -188,7 +188,9 @@ unless it says otherwise.
        stops were traced to sources whose corners the pinned time grid reached
        a hair short (design notes 5.8), which tanh-edged sources removed.
      - system runs at tt at 0.48 ps and in make halfstep at 0.24 ps; cycle
-       bench at three corners; ten phase-noise and power-down mismatch samples.
+       bench at three corners; ten power-down mismatch samples, all with
+       figures; ten phase-noise mismatch samples, of which 2 still fail the
+       bias sweep's operating point (open, signoff/pending).
    * - R15
      - Start-up missed 25 ns at ss_cold in band 1, from gate and switch-
        terminal bias settling and the buffer turn-on pull.
@@ -198,7 +200,8 @@ unless it says otherwise.
        printed.
      - startup_frequency at every corner; project rows
        startup_midtune_frequency and startup_midtune_amplitude at ss_cold; the
-       window errors in the system bench's output.
+       window errors in the system bench's output. Open at ss_cold (27 ns),
+       where vb1 itself settles late (signoff/pending).
    * - R16
      - The oxide was never checked at band 1, vtune 1.2 V and 2.625 V, and the
        cycle bench missed the buffer's second turn-on.
