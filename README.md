@@ -28,12 +28,13 @@ settled.
 
 The table gives the worst figure of each row at each corner, from the drawn
 core's extracted netlist with its wiring include and the other blocks as
-schematics. The figures come from `signoff run signoff/vco24.toml` on
-commit 079df0e, run on this project's machine with 7 cores on 2026-12-21,
-except the phase-noise rows, which come from the phase_noise bench of the
-landing commit (without KLU, with the bias nodeset) run by `signoff sim` at
-every corner. Every row runs at every corner that it names, and rows that
-are missed are listed in signoff/pending with their reasons.
+schematics. The figures come from .ci/run on a clean clone of commit
+8c9be17 (later commits change documents and the wording of signoff/pending
+only), run with an empty HOME on this project's 8-core machine on
+2026-12-21; the sign-off run of
+commit 079df0e and the phase-noise reruns before it gave the same figures.
+Every row runs at every corner that it names, and rows that are missed are
+listed in signoff/pending with their reasons.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
@@ -80,30 +81,30 @@ The drawn core's own configuration (signoff/vco24_core.toml) gives zero DRC
 errors, an LVS match of 19 devices, 301 fF of extracted wiring capacitance
 and 10385 um2 of area, and its row phase_noise_core reads -101.52 dBc/Hz at
 worst (ss_cold) against -95, with -101.96 at tt and -101.75 at ff_hot. That
-run ended SIGNOFF PASS (extracted core, signoff run on the landing commit).
+run ended SIGNOFF PASS (extracted core, the same .ci/run).
 
 The phase-noise breakdown at the worst point of pn_total_dbc (ff_hot, -40 C)
 is -102.8 dBc/Hz for equation (1), -105.1 for the tank-referred estimate,
 -102.8 for the varactor gates' FM and -93.2 for the centre tap's FM, whose
 20 nV/rtHz at 1 MHz meets the largest df/dvb1 of any corner there.
 
-The CPU time of each bench is given below, from the same runs (one ngspice
-thread a run, 7 to 8 runs at a time on 8 cores). The whole CI run has not
-been timed on this landing beyond the figures given here; it is expected
-near 75 minutes on 8 cores, over the 45 minutes aimed at and within the 120
-allowed.
+The CPU time of each bench is given below, from .ci/run on a clean clone
+of the landing commit with an empty HOME on this project's 8-core machine
+(one ngspice thread a run, 8 runs at a time). It misses the 45 minutes and
+320 CPU-minutes aimed at, and keeps within the 120 minutes allowed.
 
 | bench | runs per CI | CPU time of a run | CPU time in all |
 |---|---|---|---|
-| system | 17 | 11.1 min (16.8 the longest) | 188 min |
-| phase_noise | 16, and 3 in vco24_core.toml | 7.5 min (10.4 the longest) | 120 min, and about 25 |
-| cycle | 3 | 25.4 min | 76 min |
-| tuning | 6 | 3.9 min | 24 min |
+| system | 17 | 9.3 min (11.5 the longest) | 158 min |
+| phase_noise | 16, and 3 in vco24_core.toml | 6.5 min (7.5 the longest) | 104 min, and 22 min |
+| cycle | 3 | 19.1 min | 57 min |
+| tuning | 6 | 3.5 min | 21 min |
 | powerdown | 14 | 0.2 min | 3 min |
 | bias | 3 | under 0.1 min | under 1 min |
 | branches | 3 | under 0.1 min | under 1 min |
-| signoff run of vco24.toml | | | 59 min on 7 cores, 305 min of CPU |
-| DRC, LVS and extraction of the core | 1 | about 6 min | 6 min |
+| signoff run of vco24.toml | | | 53 min on 8 cores, 342 min of CPU |
+| signoff run of vco24_core.toml | | | 8 min, 22 min of CPU |
+| whole CI (.ci/run) | | | 61 min on 8 cores (3674 s), about 365 min of CPU |
 
 ## 2 Pins
 
