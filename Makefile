@@ -31,7 +31,7 @@ build/rtl/vco24_seq.vvp: rtl/vco24_seq.sv
 # closed so that an error ends it rather than leaving it at its prompt.
 layout: build/layout/vco24_core.gds
 
-build/layout/vco24_core.gds: layout/vco24_core.tcl layout/npn13g2_nx8.py layout/extblock.py layout/wiring.py
+build/layout/vco24_core.gds: layout/vco24_core.tcl layout/magic_helpers.tcl layout/npn13g2_nx8.py layout/extblock.py layout/wiring.py
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && KLAYOUT_PATH=$(KIT)/klayout klayout -zz -r ../../layout/npn13g2_nx8.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc \
