@@ -399,7 +399,8 @@ buses brought to 80 fF.
 
 The drawing is not part of the build yet. Its extraction keeps each of the
 396 MOS fingers as a device, which made a tuning run about 8 times slower,
-and the drawn internal wiring is large: 20 pH through each band capacitor
-to the switch and 25 pH on vtune, by hand from the drawing, enough to move
-the low band by several hundred MHz. The core's 97 um tank pin pitch sets
-most of those lengths.
+and the drawn internal wiring is large (20 pH through each band capacitor
+to the switch and 25 pH on vtune, by hand from the drawing), which lowers
+both bands: in the macro, the top of the high band falls below 24.5 GHz at
+tt and ss_cold, and the low band's frequency settles after 25 ns at tt and
+ff_hot. The core's 97 um tank pin pitch sets most of those lengths.

@@ -293,3 +293,10 @@ unless it says otherwise.
        is taken at the steepest slope found from a small-signal sweep.
      - phase_noise bench printing slope_b0/b1, gate_vn and pn_fm_dbc at every
        corner.
+   * - R29
+     - The tuning network's drawing, extracted in the macro, lowers both
+       bands, not only the low one.
+     - major
+     - Its pending row and design notes 6.3 say so; it stays out of the
+       build.
+     - not run by the project's benches (signoff/pending, layout_tune).

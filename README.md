@@ -28,9 +28,10 @@ settled.
 
 The table gives the worst figure of each row at each corner, from the drawn
 core's extracted netlist with its wiring include and the other blocks as
-schematics. The figures come from .ci/run on a clean clone of commit
-8c9be17 (later commits change documents and the wording of signoff/pending
-only), run with an empty HOME on this project's 8-core machine on
+schematics, the tuning network among them; its drawing, extracted, misses
+coverage_high at tt and ss_cold (signoff/pending). The figures come from
+.ci/run on a clean clone of commit 8c9be17 (later commits change documents
+and the wording of signoff/pending only), run with an empty HOME on this project's 8-core machine on
 2026-12-21; the sign-off run of
 commit 079df0e and the phase-noise reruns before it gave the same figures.
 Every row runs at every corner that it names, and rows that are missed are
