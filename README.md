@@ -30,10 +30,12 @@ The table gives the worst figure of each row at each corner, from the drawn
 core's extracted netlist with its wiring include and the other blocks as
 schematics, the tuning network among them; its drawing, extracted, misses
 coverage_high at tt and ss_cold (signoff/pending). The figures come from
-.ci/run on a clean clone of commit 8c9be17 (later commits change documents
-and the wording of signoff/pending only), run with an empty HOME on this project's 8-core machine on
-2026-12-21; the sign-off run of
-commit 079df0e and the phase-noise reruns before it gave the same figures.
+.ci/run on a clean clone of commit 8c9be17 (later commits change documents,
+the wording of signoff/pending and the sharing of the Magic procedures
+only), run with an empty HOME on this project's 8-core machine on
+2026-12-21. The same run on a clean clone of commit 263e7c1 on 2026-12-22,
+the sign-off run of commit 079df0e and the phase-noise reruns before it gave
+the same figures.
 Every row runs at every corner that it names, and rows that are missed are
 listed in signoff/pending with their reasons.
 
@@ -90,22 +92,29 @@ is -102.8 dBc/Hz for equation (1), -105.1 for the tank-referred estimate,
 20 nV/rtHz at 1 MHz meets the largest df/dvb1 of any corner there.
 
 The CPU time of each bench is given below, from .ci/run on a clean clone
-of the landing commit with an empty HOME on this project's 8-core machine
-(one ngspice thread a run, 8 runs at a time). It misses the 45 minutes and
-320 CPU-minutes aimed at, and keeps within the 120 minutes allowed.
+of commit 263e7c1 with an empty HOME on this project's 8-core machine on
+2026-12-22 (one ngspice thread a run, 8 runs at a time): ngspice's total
+analysis time for the transient benches, and the span of each run folder's
+file times for the phase-noise command, whose ngspice runs are sequential.
+The whole CI took 51 minutes and 313 CPU-minutes, which misses the 45
+minutes aimed at, meets the 320 CPU-minutes, and keeps within the 120
+minutes allowed. The same CI on commit 8c9be17, whose netlists are the same,
+took 61 minutes and about 365 CPU-minutes on 2026-12-21, so the time of a
+run varies by about 15% with the machine, and the CPU limit is not met with
+margin.
 
 | bench | runs per CI | CPU time of a run | CPU time in all |
 |---|---|---|---|
-| system | 17 | 9.3 min (11.5 the longest) | 158 min |
-| phase_noise | 16, and 3 in vco24_core.toml | 6.5 min (7.5 the longest) | 104 min, and 22 min |
-| cycle | 3 | 19.1 min | 57 min |
-| tuning | 6 | 3.5 min | 21 min |
-| powerdown | 14 | 0.2 min | 3 min |
+| system | 17 | 8.1 min (10.0 the longest) | 138 min |
+| phase_noise | 16, and 3 in vco24_core.toml | 5.6 min (6.4 the longest) | 89 min, and 17 min |
+| cycle | 3 | 15.5 min | 47 min |
+| tuning | 6 | 3.1 min | 19 min |
+| powerdown | 14 | 0.2 min | 2 min |
 | bias | 3 | under 0.1 min | under 1 min |
 | branches | 3 | under 0.1 min | under 1 min |
-| signoff run of vco24.toml | | | 53 min on 8 cores, 342 min of CPU |
-| signoff run of vco24_core.toml | | | 8 min, 22 min of CPU |
-| whole CI (.ci/run) | | | 61 min on 8 cores (3674 s), about 365 min of CPU |
+| spec check of vco24.toml | | | 45 min on 8 cores (2685 s) |
+| spec check of vco24_core.toml | | | 6 min (342 s) |
+| whole CI (.ci/run) | | | 51 min on 8 cores (make test 3042 s), 313 min of CPU (308 user, 5 system) |
 
 ## 2 Pins
 
