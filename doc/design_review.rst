@@ -140,8 +140,8 @@ unless it says otherwise.
      - Wiring inductance and resistance estimated from the drawn lengths and
        placed in series with each branch in every core deck.
      - the drawn core's wiring include in every deck that holds the core
-       (spice/vco24.sp, benches/oscillator.inc); the tuning network is not
-       drawn yet (signoff/pending).
+       (spice/vco24.sp, benches/oscillator.inc); the tuning network's
+       drawing is not in the build (signoff/pending, layout_tune).
    * - R2 (revised)
      - Reading V01 as Q1's base-emitter fundamental made equation (1) about 11
        dB pessimistic, where the paper names V01 the tank swing.
