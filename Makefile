@@ -29,14 +29,18 @@ build/rtl/vco24_seq.vvp: rtl/vco24_seq.sv
 # The drawn blocks' GDS, their wiring includes and pictures come from the
 # scripts in layout/. Magic reads its script from a file, and stdin is
 # closed so that an error ends it rather than leaving it at its prompt.
+# wide_spacing.py checks the space beside wide metal lines, which the kit's
+# deck in the sign-off does not report between two wide lines (signoff/pending,
+# drc_wide_lines); a miss fails the build and deletes the GDS.
 layout: build/layout/vco24_core.gds
 
-build/layout/vco24_core.gds: layout/vco24_core.tcl layout/magic_helpers.tcl layout/npn13g2_nx8.py layout/extblock.py layout/wiring.py
+build/layout/vco24_core.gds: layout/vco24_core.tcl layout/magic_helpers.tcl layout/npn13g2_nx8.py layout/extblock.py layout/wiring.py layout/wide_spacing.py
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && KLAYOUT_PATH=$(KIT)/klayout klayout -zz -r ../../layout/npn13g2_nx8.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc \
 	  ../../layout/vco24_core.tcl < /dev/null > magic.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py $@
+	$(PYTHON_EXE) layout/wide_spacing.py $@ vco24_core || { rm -f $@; exit 1; }
 	python3 layout/wiring.py build/layout/wiring.tsv spice/vco24_core_wiring.inc
 	git diff --exit-code spice/vco24_core_wiring.inc
 

@@ -382,6 +382,16 @@ loads of the schematic, which are ideal elements, so the drawn core has
 none. Magic is run with stdin closed, so that a script error ends it rather
 than leaving it at its prompt.
 
+The kit's deck writes M1.e and Mn.e, the space beside a wide metal line, as
+a separation from the metal's own wide part, which passes two wide lines
+that are too close. Each device's base column on Metal2 (and Metal3 under
+Q1) ran 0.235 um from its emitter strip, both over 0.39 um wide, against
+0.24 um. The base's via columns now stop 0.285 um from the emitter, and
+layout/wide_spacing.py checks those two rules on the built core. The
+extracted emitter-to-tank capacitance fell from 36.5 to 33.0 fF a side and
+the wiring from 301 to 292 fF (pex check of signoff/vco24_core.toml on the
+drawing of commit 2ed892e and on this one, 2026-12-24).
+
 6.3 First drawing of the tuning network
 ---------------------------------------
 

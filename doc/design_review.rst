@@ -300,3 +300,11 @@ unless it says otherwise.
      - Its pending row and design notes 6.3 say so; it stays out of the
        build.
      - not run by the project's benches (signoff/pending, layout_tune).
+   * - R30
+     - Each device's base column ran 0.235 um from its emitter strip on
+       Metal2 and Metal3, both lines wide, which the kit's deck passes.
+     - blocking
+     - The base's via columns stop 0.285 um from the emitter (design notes
+       6.2).
+     - layout/wide_spacing.py in make layout, and its tests (signoff/pending,
+       drc_wide_lines).

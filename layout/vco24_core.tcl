@@ -40,6 +40,11 @@ set emit_lo      -0.785
 set emit_hi      0.77
 set base_lo      -2.0
 set base_hi      -1.02
+# The base's Metal2 and Metal3 columns stop 0.285 um short of the emitter's
+# Metal2, because two lines wider than 0.39 um beside each other over more
+# than 1 um need 0.24 um (SG13G2 Layout Rules, 5.17, Mn.e), and the base's
+# own Metal1 edge is only 0.235 um away. Two via columns still fit.
+set base_via_hi  -1.07
 set coll_lo      1.02
 set coll_hi      2.0
 
@@ -169,8 +174,8 @@ for {set k 0} {$k < $q2_count} {incr k} {
 set strip_y0 [expr {$q1_y0 + $strip_bottom}]
 set strip_y1 [expr {$q1_y0 + $strip_top}]
 foreach x $q_x {
-    both via1 [expr {$x + $base_lo}] $strip_y0 [expr {$x + $base_hi}] $strip_y1
-    both via2 [expr {$x + $base_lo}] $tank_y0 [expr {$x + $base_hi}] $strip_y1
+    both via1 [expr {$x + $base_lo}] $strip_y0 [expr {$x + $base_via_hi}] $strip_y1
+    both via2 [expr {$x + $base_lo}] $tank_y0 [expr {$x + $base_via_hi}] $strip_y1
 }
 set stack_x0 [expr {$c1_x1 + 0.45}]
 set stack_x1 [expr {$q_x0 + $base_hi}]
@@ -211,8 +216,8 @@ set vb2_x1 [expr {[lindex $q_x [expr {$q2_count - 1}]] + $base_hi}]
 rect metal3 [expr {-$vb2_x1}] $vb2_y0 $vb2_x1 $vb2_y1
 for {set k 0} {$k < $q2_count} {incr k} {
     set x [lindex $q_x $k]
-    both via1 [expr {$x + $base_lo}] $q2_strip_y0 [expr {$x + $base_hi}] $q2_strip_y1
-    both via2 [expr {$x + $base_lo}] $q2_strip_y0 [expr {$x + $base_hi}] $q2_strip_y1
+    both via1 [expr {$x + $base_lo}] $q2_strip_y0 [expr {$x + $base_via_hi}] $q2_strip_y1
+    both via2 [expr {$x + $base_lo}] $q2_strip_y0 [expr {$x + $base_via_hi}] $q2_strip_y1
     both metal3 [expr {$x + $base_lo}] $vb2_y0 [expr {$x + $base_hi}] $q2_strip_y0
 }
 
