@@ -396,8 +396,9 @@ drawing of commit 2ed892e and on this one, 2026-12-24).
 ---------------------------------------
 
 layout/vco24_tune.tcl draws the network below the core's tank edge, mirrored
-about the core's axis, with zero DRC errors and an LVS match against the
-network without its estimated wire loads. Four traps were met. With the
+about the core's axis, with zero errors in the kit's DRC deck (but two M1.e
+places that the deck passes, README known issues) and an LVS match against
+the network without its estimated wire loads. Four traps were met. With the
 lower gate row removed the generator put the ring's pSD within 0.3 um of
 the gate ends (pSD.i, pSD.j), so both gate rows are drawn Metal1 only. The
 Metal2 on the strips then reached within 0.1 um of the gate pad and merged

@@ -207,13 +207,16 @@ last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means every failing item is listed in signoff/pending with its reason.
 
 Known issues, that is, breaks of the kit's rules or of the project's limits
-that the sign-off does not show, are listed here by the name under which
-they were reported. None is open. One gap of the sign-off is known: its drc
-check runs the kit's KLayout deck, whose M1.e and Mn.e rules (the space
-beside a metal line wider than 0.3 or 0.39 um) pass two wide lines that are
-too close. `make layout` checks those rules on the drawn core with
-layout/wide_spacing.py, and fails on any find (signoff/pending,
-drc_wide_lines).
+that the sign-off does not show, are listed below by name. One gap of the
+sign-off is known: its drc check runs the kit's KLayout deck, whose M1.e
+and Mn.e rules (the space beside a metal line wider than 0.3 or 0.39 um)
+pass some lines that are too close. `make layout` checks those rules on the
+drawn core with layout/wide_spacing.py, and fails on any find
+(signoff/pending, drc_wide_lines).
+
+| name | figure | state |
+|---|---|---|
+| vco24_tune:drc:vco24_tune/M1.e | 2 places 0.200 um apart against 0.22 um, at (-17.010, -8.301) and (17.010, -8.301), a drawn 0.5 um Metal1 line beside the 0.16 um Metal1 of a generated sg13_lv_nmos, over 1.01 um | open; found by layout/wide_spacing.py on the tuning network's drawing, which is not part of the build (signoff/pending, layout_tune), drawn from layout/vco24_tune.tcl of commit 36acaf2 |
 
 Tools used: ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (through
 ngspice's d_cosim), Magic 8.3 and KLayout 0.30 with the kit's technology
