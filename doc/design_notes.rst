@@ -383,8 +383,9 @@ none. Magic is run with stdin closed, so that a script error ends it rather
 than leaving it at its prompt.
 
 The kit's deck writes M1.e and Mn.e, the space beside a wide metal line, as
-a separation from the metal's own wide part, which passes two wide lines
-that are too close. Each device's base column on Metal2 (and Metal3 under
+a separation from the metal's own wide part, which passed two wide lines
+that were too close, and a narrow finger too close to a wide line of the
+same polygon. Each device's base column on Metal2 (and Metal3 under
 Q1) ran 0.235 um from its emitter strip, both over 0.39 um wide, against
 0.24 um. The base's via columns now stop 0.285 um from the emitter, and
 layout/wide_spacing.py checks those two rules on the built core. The

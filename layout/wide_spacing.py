@@ -2,9 +2,11 @@
 # wide_spacing.py   metal space beside wide lines in a GDS (M1.e, Mn.e)
 # ----------------------------------------------------------------------------
 # The kit's KLayout deck, which the sign-off runs, checks these rules as a
-# separation between the metal and its own wide part. That reports a line too
-# close to a wide one only when the line itself is narrow: two wide lines
-# 0.235 um apart pass it. This script checks the rules as the kit's layout
+# separation between the metal and its own wide part. That passed two wide
+# lines 0.235 um apart (the core's base and emitter strips, and a drawn test
+# pair), and a narrow finger 0.2 um from a wide line of the same merged
+# polygon (the tuning drawing); it reported a narrow line 0.235 um from a
+# wide one of another polygon. This script checks the rules as the kit's layout
 # rules state them (SG13G2 Layout Rules, 5.16 and 5.17): a space under the
 # limit over a parallel run of more than 1.0 um, where at least one of the two
 # lines is wider than the width given. It stands in for the deck on those two

@@ -210,7 +210,8 @@ Known issues, that is, breaks of the kit's rules or of the project's limits
 that the sign-off does not show, are listed below by name. One gap of the
 sign-off is known: its drc check runs the kit's KLayout deck, whose M1.e
 and Mn.e rules (the space beside a metal line wider than 0.3 or 0.39 um)
-pass some lines that are too close. `make layout` checks those rules on the
+passed two wide lines that were too close, and a narrow finger too close to
+a wide line of the same polygon. `make layout` checks those rules on the
 drawn core with layout/wide_spacing.py, and fails on any find
 (signoff/pending, drc_wide_lines).
 
