@@ -30,34 +30,32 @@ The table gives the worst figure of each row at each corner, from the drawn
 core's extracted netlist with its wiring include and the other blocks as
 schematics, the tuning network among them; its drawing, extracted, misses
 coverage_high at tt and ss_cold (signoff/pending). The figures come from
-.ci/run on a clean clone of commit 8c9be17 (later commits change documents,
-the wording of signoff/pending and the sharing of the Magic procedures
-only), run with an empty HOME on this project's 8-core machine on
-2026-12-21. The same run on a clean clone of commit 263e7c1 on 2026-12-22,
-the sign-off run of commit 079df0e and the phase-noise reruns before it gave
-the same figures.
+.ci/run on a clean clone of commit d6b1531 (later commits change documents
+and comments only), run with an empty HOME on this project's 8-core machine
+on 2026-12-24. A `signoff run` of both configurations on the same files
+that day gave the same figures.
 Every row runs at every corner that it names, and rows that are missed are
 listed in signoff/pending with their reasons.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| coverage_low | at most 23.8 GHz | 22.682 | 21.985 | 23.588 | met |
-| coverage_high | at least 24.5 GHz | 25.698 | 24.643 | 26.859 | met |
-| band_overlap | at least 100 MHz | 735.0 | 316.6 | 1064.8 | met |
+| coverage_low | at most 23.8 GHz | 22.684 | 21.987 | 23.591 | met |
+| coverage_high | at least 24.5 GHz | 25.702 | 24.645 | 26.863 | met |
+| band_overlap | at least 100 MHz | 735.2 | 316.8 | 1065.1 | met |
 | startup_amplitude | at most 25 ns | 13 | 19 | 11 | met |
 | startup_frequency | at most 25 ns | 25 | 27 | 24 | missed at ss_cold |
 | ready_time | at most 75 ns | 62.644 | 62.754 | 62.574 | met |
-| ready_after_startup | at least 0 ns | 24.846 | 22.773 | 25.867 | met |
-| output_power | at least -5 dBm | -0.694 | -1.745 | 0.215 | met |
-| power | at most 80 mW | 78.008 | - | - | met |
-| hbt_voltage | at most 1.5 V | 1.7195 | no figure | 1.7684 | missed; operating point fails at ss_cold, 2.625 V |
-| function_low_typical | at most 23.8 GHz | 22.626 | - | - | met |
-| function_high_typical | at least 24.5 GHz | 25.774 | - | - | met |
-| function_low | at most 23.8 GHz | 22.626 | 21.980 | 23.492 | met |
-| function_high | at least 24.5 GHz | 25.774 | 24.802 | 26.859 | met |
-| phase_noise | at most -95 dBc/Hz | -100.77 | -99.51 | -101.75 | met |
-| phase_noise_mismatch | at most -95 dBc/Hz | -101.76 | - | - | 8 of 10 samples give a figure, all met |
-| phase_noise_stretch | at most -100 dBc/Hz | -100.77 | -99.51 | -101.75 | stretch, missed at ss_cold |
+| ready_after_startup | at least 0 ns | 24.845 | 22.773 | 25.867 | met |
+| output_power | at least -5 dBm | -0.693 | -1.745 | 0.217 | met |
+| power | at most 80 mW | 78.019 | - | - | met |
+| hbt_voltage | at most 1.5 V | 1.7194 | no figure | 1.7683 | missed; operating point fails at ss_cold, 2.625 V |
+| function_low_typical | at most 23.8 GHz | 22.629 | - | - | met |
+| function_high_typical | at least 24.5 GHz | 25.777 | - | - | met |
+| function_low | at most 23.8 GHz | 22.629 | 21.983 | 23.495 | met |
+| function_high | at least 24.5 GHz | 25.777 | 24.805 | 26.863 | met |
+| phase_noise | at most -95 dBc/Hz | -100.76 | -99.50 | -101.73 | met |
+| phase_noise_mismatch | at most -95 dBc/Hz | -101.75 | - | - | 8 of 10 samples give a figure, all met |
+| phase_noise_stretch | at most -100 dBc/Hz | -100.76 | -99.50 | -101.73 | stretch, missed at ss_cold |
 | bias_stability | at least 45 deg | 71.6 | 72.0 | 72.0 | met |
 | powerdown_current | at most 2 uA | - | - | 0.990 | stretch, met |
 | model_agreement | at most 1 % | - | - | - | not built |
@@ -68,53 +66,54 @@ listed in signoff/pending with their reasons.
 | flow_violations | at most 0 | - | - | - | not built |
 | startup_midtune_frequency | at most 25 ns | - | 27 | - | missed |
 | startup_midtune_amplitude | at most 25 ns | - | 18 | - | met |
-| replica_current_low | at least 198 uA | 199.56 | 198.09 | 200.98 | met |
-| replica_current_high | at most 202 uA | 199.56 | 198.09 | 200.98 | met |
+| replica_current_low | at least 198 uA | 199.58 | 198.11 | 200.95 | met |
+| replica_current_high | at most 202 uA | 199.58 | 198.11 | 200.95 | met |
 | thin_oxide_voltage | at most 1.32 V | 1.357 | no figure | 1.364 | missed; operating point fails at ss_cold, 2.625 V |
-| hbt_voltage_cycle | at most 1.5 V | 1.7427 | 1.7213 | 1.8029 | missed |
-| thin_oxide_voltage_cycle | at most 1.32 V | 1.5403 | 1.5062 | 1.5226 | missed |
+| hbt_voltage_cycle | at most 1.5 V | 1.7426 | 1.7206 | 1.8030 | missed |
+| thin_oxide_voltage_cycle | at most 1.32 V | 1.5404 | 1.5061 | 1.5232 | missed |
 | hbt_voltage_powerdown | at most 1.5 V | 1.3587 | 1.3640 | 1.3581 | met |
 | hbt_voltage_powerdown_mismatch | at most 1.5 V | 1.3601 | - | - | met, 10 of 10 samples |
-| phase_noise_total | at most -95 dBc/Hz | -95.73 | -96.23 | -92.55 | missed at ff_hot |
-| phase_noise_total_mismatch | at most -95 dBc/Hz | -97.02 | - | - | 8 of 10 samples give a figure, all met |
+| phase_noise_total | at most -95 dBc/Hz | -95.72 | -96.23 | -92.53 | missed at ff_hot |
+| phase_noise_total_mismatch | at most -95 dBc/Hz | -97.01 | - | - | 8 of 10 samples give a figure, all met |
 | band_branch_q | at least 30 | 33.29 | 36.00 | 30.65 | met |
 | varactor_branch_q | at least 20 | 22.45 | 23.51 | 21.30 | met |
 
 The drawn core's own configuration (signoff/vco24_core.toml) gives zero DRC
-errors, an LVS match of 19 devices, 301 fF of extracted wiring capacitance
-and 10385 um2 of area, and its row phase_noise_core reads -101.52 dBc/Hz at
-worst (ss_cold) against -95, with -101.96 at tt and -101.75 at ff_hot. That
+errors in the kit's deck (and layout/wide_spacing.py finds none), an LVS match of 23 devices, 292 fF of extracted wiring capacitance
+and 10385 um2 of area, and its row phase_noise_core reads -101.50 dBc/Hz at
+worst (ss_cold) against -95, with -101.94 at tt and -101.73 at ff_hot. That
 run ended SIGNOFF PASS (extracted core, the same .ci/run).
 
 The phase-noise breakdown at the worst point of pn_total_dbc (ff_hot, -40 C)
 is -102.8 dBc/Hz for equation (1), -105.1 for the tank-referred estimate,
 -102.8 for the varactor gates' FM and -93.2 for the centre tap's FM, whose
-20 nV/rtHz at 1 MHz meets the largest df/dvb1 of any corner there.
+16.6 nV/rtHz at 1 MHz meets the largest df/dvb1 of any corner there.
 
 The CPU time of each bench is given below, from .ci/run on a clean clone
-of commit 263e7c1 with an empty HOME on this project's 8-core machine on
-2026-12-22 (one ngspice thread a run, 8 runs at a time): ngspice's total
+of commit d6b1531 with an empty HOME on this project's 8-core machine on
+2026-12-24 (one ngspice thread a run, 8 runs at a time): ngspice's total
 analysis time for the transient benches, and the span of each run folder's
 file times for the phase-noise command, whose ngspice runs are sequential.
-The whole CI took 51 minutes and 313 CPU-minutes, which misses the 45
-minutes aimed at, meets the 320 CPU-minutes, and keeps within the 120
-minutes allowed. The same CI on commit 8c9be17, whose netlists are the same,
-took 61 minutes and about 365 CPU-minutes on 2026-12-21, so the time of a
-run varies by about 15% with the machine, and the CPU limit is not met with
-margin.
+The whole CI took 30 minutes and 177 CPU-minutes, which meets the 45
+minutes aimed at and the 320 CPU-minutes. The same CI on commit 263e7c1,
+whose benches were the same and whose core differed only by 0.05 um in its
+base via columns, took 51 minutes and 313 CPU-minutes on 2026-12-22, and on
+commit 8c9be17 61 minutes and about 365 CPU-minutes, so the time of a run
+varies with the machine by up to a factor of two, and the figures here are
+not a margin to rely on.
 
 | bench | runs per CI | CPU time of a run | CPU time in all |
 |---|---|---|---|
-| system | 17 | 8.1 min (10.0 the longest) | 138 min |
-| phase_noise | 16, and 3 in vco24_core.toml | 5.6 min (6.4 the longest) | 89 min, and 17 min |
-| cycle | 3 | 15.5 min | 47 min |
-| tuning | 6 | 3.1 min | 19 min |
-| powerdown | 14 | 0.2 min | 2 min |
+| system | 17 | 4.5 min (5.9 the longest) | 76 min |
+| phase_noise | 16, and 3 in vco24_core.toml | 3.0 min (3.5 the longest) | 48 min, and 10 min |
+| cycle | 3 | 9.7 min | 29 min |
+| tuning | 6 | 2.0 min | 12 min |
+| powerdown | 14 | 0.1 min | 1 min |
 | bias | 3 | under 0.1 min | under 1 min |
 | branches | 3 | under 0.1 min | under 1 min |
-| spec check of vco24.toml | | | 45 min on 8 cores (2685 s) |
-| spec check of vco24_core.toml | | | 6 min (342 s) |
-| whole CI (.ci/run) | | | 51 min on 8 cores (make test 3042 s), 313 min of CPU (308 user, 5 system) |
+| spec check of vco24.toml | | | 26 min on 8 cores (1557 s) |
+| spec check of vco24_core.toml | | | 3.5 min (208 s) |
+| whole CI (.ci/run) | | | 30 min on 8 cores (1793 s), 177 min of CPU (174 user, 3 system) |
 
 ## 2 Pins
 
@@ -185,10 +184,10 @@ The project's files are grouped by folder as below.
 
 `make` builds the sequencer for Icarus, draws the core from its Magic script
 (checking that the committed wiring include matches the drawing, and the
-space beside its wide metal lines), and runs the system bench at tt. `make test` runs the measurement tests and
-`signoff run` on every configuration in signoff/, then prints
-signoff/pending. `.ci/run` installs what the checks use and calls
-`make test`.
+space beside its wide metal lines), and runs the system bench at tt.
+`make test` runs the measurement tests and `signoff run` on every
+configuration in signoff/, then prints signoff/pending. `.ci/run` installs
+what the checks use and calls `make test`.
 
 The design runs below are kept out of CI, because of their CPU time. Each
 runs through `signoff sim`.
