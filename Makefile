@@ -29,9 +29,9 @@ build/rtl/vco24_seq.vvp: rtl/vco24_seq.sv
 # The drawn blocks' GDS, their wiring includes and pictures come from the
 # scripts in layout/. Magic reads its script from a file, and stdin is
 # closed so that an error ends it rather than leaving it at its prompt.
-# wide_spacing.py checks the space beside wide metal lines, which the kit's
-# deck in the sign-off does not report between two wide lines (signoff/pending,
-# drc_wide_lines); a miss fails the build and deletes the GDS.
+# wide_spacing.py checks the space beside wide metal lines, where the kit's
+# deck in the sign-off falls short (signoff/pending, drc_wide_lines); a find
+# fails the build and deletes the GDS.
 layout: build/layout/vco24_core.gds
 
 build/layout/vco24_core.gds: layout/vco24_core.tcl layout/magic_helpers.tcl layout/npn13g2_nx8.py layout/extblock.py layout/wiring.py layout/wide_spacing.py

@@ -102,10 +102,9 @@ gate-drain capacitance. The off gate is now held by a 100 um sg13_hv_nmos.
 At vtune 1.2 V a gate near 0.45 V brings the varactor near accumulation at
 ss_cold, which adds capacitance, and the top edge at 85 C is 24.645 GHz
 (tuning bench, drawn core, CI run of commit d6b1531), under the 24.67 GHz
-design target, though above
-the 24.5 GHz limit. A tilt device that starts later
-(an sg13_lv_nmos with a source resistor) is the next step; it would raise
-the tuning slope by about 20%.
+design target, though above the 24.5 GHz limit. A tilt device that starts
+later (an sg13_lv_nmos with a source resistor) is the next step; it would
+raise the tuning slope by about 20%.
 
 2.6 Varactor Q under 20 with 1.2 kohm gates, and the gate-bias noise
 --------------------------------------------------------------------
